@@ -1,0 +1,1 @@
+source $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

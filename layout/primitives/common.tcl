@@ -1,0 +1,285 @@
+namespace eval guapo {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable kit ""
+    variable facts
+    variable layers
+    variable rules
+    variable rulenames
+    variable netlist_dir .
+    variable ports_of_cell {}
+}
+
+# KIT LOADING
+
+proc guapo::known_kits {} {
+    variable root
+    set names {}
+    foreach path [glob -nocomplain -directory [file join $root kits] *.tcl] {
+        lappend names [file rootname [file tail $path]]
+    }
+    return [lsort $names]
+}
+
+# Reads a kit file without looking at Magic's technology.
+proc guapo::load_kit {name} {
+    variable root
+    variable kit
+    if {$name ni [known_kits]} {
+        error "unknown kit '$name': known kits are [join [known_kits] {, }]"
+    }
+    if {$kit ne $name} {
+        variable facts
+        variable layers
+        variable rules
+        variable rulenames
+        array unset facts
+        array unset layers
+        array unset rules
+        array unset rulenames
+        set kit ""
+        namespace eval ::guapo [list source [file join $root kits $name.tcl]]
+        set kit $name
+    }
+    return $name
+}
+
+proc guapo::use_kit {name} {
+    load_kit $name
+    if {[info commands ::magic::tech] ne ""} {
+        set loaded [magic::tech name]
+        if {$loaded ne [fact tech]} {
+            error "kit '$name' needs Magic technology [fact tech], but $loaded is loaded"
+        }
+    }
+    return $name
+}
+
+proc guapo::kit_of_technology {technology} {
+    foreach name [known_kits] {
+        load_kit $name
+        if {[fact tech] eq $technology} {
+            return $name
+        }
+    }
+    error "no kit file matches Magic technology $technology"
+}
+
+# Called from kits/*.tcl.
+proc guapo::define_fact {key value} {
+    variable facts
+    set facts($key) $value
+}
+
+proc guapo::define_layer {role magic_type} {
+    variable layers
+    set layers($role) $magic_type
+}
+
+proc guapo::define_rule {role rulename value} {
+    variable rules
+    variable rulenames
+    set rules($role) $value
+    set rulenames($role) $rulename
+}
+
+proc guapo::fact {key} {
+    variable facts
+    variable kit
+    if {![info exists facts($key)]} {
+        error "kit '$kit' has no fact '$key'"
+    }
+    return $facts($key)
+}
+
+proc guapo::has_layer {role} {
+    variable layers
+    return [expr {[info exists layers($role)] && $layers($role) ne ""}]
+}
+
+proc guapo::layer {role} {
+    variable layers
+    variable kit
+    if {![has_layer $role]} {
+        error "kit '$kit' has no layer '$role'"
+    }
+    return $layers($role)
+}
+
+# A rule value in grid units.
+proc guapo::rule {role} {
+    variable rules
+    variable kit
+    if {![info exists rules($role)]} {
+        error "kit '$kit' has no rule '$role'"
+    }
+    return [grid_units $rules($role)]
+}
+
+proc guapo::rulename {role} {
+    variable rulenames
+    return $rulenames($role)
+}
+
+# UNITS
+
+# Microns to grid units; a value off the grid is refused.
+proc guapo::grid_units {microns} {
+    set grid [fact grid]
+    set units [expr {round(double($microns) / $grid)}]
+    if {abs($units * $grid - $microns) > 1e-9} {
+        error "$microns um is not on the [fact grid] um grid of kit [fact name]"
+    }
+    return $units
+}
+
+proc guapo::microns {units} {
+    return [format %.3f [expr {$units * [fact grid]}]]
+}
+
+proc guapo::check_number {what value} {
+    if {![string is double -strict $value]} {
+        error "$what must be a number, got '$value'"
+    }
+}
+
+proc guapo::check_integer {what value} {
+    if {![string is integer -strict $value]} {
+        error "$what must be an integer, got '$value'"
+    }
+}
+
+# DRAWING
+
+# The port list fixes the port numbers of the pins drawn later.
+proc guapo::new_cell {name ports} {
+    variable ports_of_cell
+    set ports_of_cell $ports
+    if {[lsearch -exact [magic::cellname list allcells] $name] >= 0} {
+        error "cell $name exists already"
+    }
+    magic::load $name -silent
+    magic::box 0 0 0 0
+}
+
+proc guapo::box_at {x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "empty box ($x0 $y0 $x1 $y1)"
+    }
+    magic::box [microns $x0]um [microns $y0]um [microns $x1]um [microns $y1]um
+}
+
+proc guapo::paint {role x0 y0 x1 y1} {
+    box_at $x0 $y0 $x1 $y1
+    magic::paint [layer $role]
+}
+
+# A labelled port on metal
+proc guapo::pin {name role x0 y0 x1 y1} {
+    variable ports_of_cell
+    set index [lsearch -exact $ports_of_cell $name]
+    if {$index < 0} {
+        error "pin $name is not among the ports $ports_of_cell"
+    }
+    box_at $x0 $y0 $x1 $y1
+    magic::label $name FreeSans 0.1 0 0 0 center [layer $role]
+    magic::port make [expr {$index + 1}]
+}
+
+# A second label on a net that is already a port.
+proc guapo::label {name role x0 y0 x1 y1} {
+    box_at $x0 $y0 $x1 $y1
+    magic::label $name FreeSans 0.1 0 0 0 center [layer $role]
+}
+
+# Diffusion contact column with its stack up to metal1. The box is the
+# contact area; the caller draws metal1 over it.
+proc guapo::contact_stack {contact x0 y0 x1 y1} {
+    paint $contact $x0 $y0 $x1 $y1
+    if {[has_layer local]} {
+        set extend [rule local_encl_cont_end]
+        paint local $x0 [expr {$y0 - $extend}] $x1 [expr {$y1 + $extend}]
+        paint local_via $x0 $y0 $x1 $y1
+    }
+}
+
+# Poly contact pad with its stack up to metal1; returns the metal1 pad.
+proc guapo::poly_contact {x0 y0} {
+    set size [rule cont_size]
+    set x1 [expr {$x0 + $size}]
+    set y1 [expr {$y0 + $size}]
+    set encl [rule poly_encl_cont]
+    set encl_end [rule poly_encl_cont_end]
+    paint poly [expr {$x0 - $encl_end}] [expr {$y0 - $encl}] [expr {$x1 + $encl_end}] [expr {$y1 + $encl}]
+    paint poly_contact $x0 $y0 $x1 $y1
+    if {[has_layer local]} {
+        set extend [rule local_encl_cont_end]
+        set side [rule diff_encl_cont]
+        paint local [expr {$x0 - $extend}] [expr {$y0 - $side}] [expr {$x1 + $extend}] [expr {$y1 + $side}]
+        paint local_via $x0 $y0 $x1 $y1
+    }
+    set pad [metal1_pad_extension]
+    set box [list [expr {$x0 - $pad}] [expr {$y0 - $pad}] [expr {$x1 + $pad}] [expr {$y1 + $pad}]]
+    paint metal1 {*}$box
+    return $box
+}
+
+# Metal1 margin around a contact so that the pad meets the enclosure and
+# minimum-area rules.
+proc guapo::metal1_pad_extension {} {
+    set size [rule cont_size]
+    set extension [rule m1_encl_cont_end]
+    set area [expr {[fact m1_area_min] / [fact grid] / [fact grid]}]
+    while {($size + 2 * $extension) ** 2 < $area} {
+        incr extension
+    }
+    return $extension
+}
+
+# Via1 box on a metal1 strip crossing a metal2 bus; Magic's via1 type is
+# drawn either as the cut alone or with its metal enclosure.
+proc guapo::via1_at {x0 y0 x1 y1} {
+    paint via1 $x0 $y0 $x1 $y1
+}
+
+# NETLIST
+
+proc guapo::netlist_path {name} {
+    variable netlist_dir
+    file mkdir $netlist_dir
+    return [file join $netlist_dir $name.spice]
+}
+
+proc guapo::device_line {name model drain gate source bulk width length} {
+    return [format "X%s %s %s %s %s %s [fact size_format]" \
+        $name $drain $gate $source $bulk $model [microns $width] [microns $length]]
+}
+
+proc guapo::write_subckt {name ports lines} {
+    set path [netlist_path $name]
+    set out [open $path w]
+    puts $out ".subckt $name [join $ports { }]"
+    foreach line $lines {
+        puts $out $line
+    }
+    puts $out ".ends $name"
+    close $out
+    return $path
+}
+
+# OPTIONS
+
+# Parses -key value pairs against a dict of defaults.
+proc guapo::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "options must come in pairs: $arguments"
+    }
+    set result $defaults
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {![dict exists $defaults $name] || [string index $key 0] ne "-"} {
+            error "unknown option '$key': expected [join [lmap k [dict keys $defaults] {string cat - $k}] {, }]"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
