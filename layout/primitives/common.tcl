@@ -7,6 +7,7 @@ namespace eval guapo {
     variable rulenames
     variable netlist_dir .
     variable ports_of_cell {}
+    variable pin_boxes
 }
 
 # KIT LOADING
@@ -82,6 +83,11 @@ proc guapo::define_rule {role rulename value} {
     set rulenames($role) $rulename
 }
 
+proc guapo::has_fact {key} {
+    variable facts
+    return [info exists facts($key)]
+}
+
 proc guapo::fact {key} {
     variable facts
     variable kit
@@ -132,6 +138,12 @@ proc guapo::grid_units {microns} {
     return $units
 }
 
+# Square microns to square grid units.
+proc guapo::area_units {square_microns} {
+    set grid [fact grid]
+    return [expr {round($square_microns / $grid / $grid)}]
+}
+
 proc guapo::microns {units} {
     return [format %.3f [expr {$units * [fact grid]}]]
 }
@@ -161,6 +173,17 @@ proc guapo::new_cell {name ports} {
     magic::box 0 0 0 0
 }
 
+# A cell's bounding box in grid units.
+proc guapo::cell_box {cell} {
+    magic::load $cell -silent
+    magic::select top cell
+    set saved [lindex [magic::units] 0]
+    magic::units microns
+    set box [lmap value [magic::box values] {grid_units $value}]
+    magic::units $saved
+    return $box
+}
+
 proc guapo::box_at {x0 y0 x1 y1} {
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "empty box ($x0 $y0 $x1 $y1)"
@@ -176,6 +199,7 @@ proc guapo::paint {role x0 y0 x1 y1} {
 # A labelled port on metal
 proc guapo::pin {name role x0 y0 x1 y1} {
     variable ports_of_cell
+    variable pin_boxes
     set index [lsearch -exact $ports_of_cell $name]
     if {$index < 0} {
         error "pin $name is not among the ports $ports_of_cell"
@@ -183,6 +207,16 @@ proc guapo::pin {name role x0 y0 x1 y1} {
     box_at $x0 $y0 $x1 $y1
     magic::label $name FreeSans 0.1 0 0 0 center [layer $role]
     magic::port make [expr {$index + 1}]
+    set pin_boxes([magic::cellname list self],$name) [list $x0 $y0 $x1 $y1]
+}
+
+# Where a drawn cell has its pin, in grid units of the cell.
+proc guapo::pin_box {cell name} {
+    variable pin_boxes
+    if {![info exists pin_boxes($cell,$name)]} {
+        error "cell $cell has no pin $name"
+    }
+    return $pin_boxes($cell,$name)
 }
 
 # A second label on a net that is already a port.
@@ -233,6 +267,19 @@ proc guapo::metal1_pad_extension {} {
         incr extension
     }
     return $extension
+}
+
+# Shortest tap of the given width that meets the minimum tap area and, on
+# a kit that gives implant_area_min, the minimum area of the implant grown
+# around it. Other kits leave the implant's area to Magic.
+proc guapo::tap_length_min {width} {
+    set length [expr {int(ceil(double([area_units [fact tap_area_min]]) / $width))}]
+    if {[has_fact implant_area_min]} {
+        set grow [expr {2 * [rule implant_encl_tap]}]
+        set implant [expr {int(ceil(double([area_units [fact implant_area_min]]) / ($width + $grow))) - $grow}]
+        set length [expr {max($length, $implant)}]
+    }
+    return $length
 }
 
 # Via1 box on a metal1 strip crossing a metal2 bus; Magic's via1 type is

@@ -201,9 +201,15 @@ proc pair {kit name w l fingers args} {
         guapo::paint metal1 $x0 $y0 $x1 $y1
         lappend span($kind) $x0 $x1
     }
+    set bus_length_min [expr {int(ceil(double([guapo::area_units [guapo::fact m2_area_min]]) / $bus))}]
     foreach kind {common A B} {
         set left [expr {[tcl::mathfunc::min {*}$span($kind)] - $via_end}]
         set right [expr {[tcl::mathfunc::max {*}$span($kind)] + $via_end}]
+        set short [expr {$bus_length_min - ($right - $left)}]
+        if {$short > 0} {
+            set left [expr {$left - ($short + 1) / 2}]
+            set right [expr {$right + ($short + 1) / 2}]
+        }
         set bus_box($kind) [list $left $right]
     }
     lassign $bus_box(common) left right
@@ -237,6 +243,11 @@ proc pair {kit name w l fingers args} {
     set tap_width [expr {max($cont + 2 * $tap_encl, [guapo::rule diff_width])}]
     set tap_y0 [expr {min(0, ($width - $cont) / 2 - $tap_encl_end)}]
     set tap_y1 [expr {max($width, ($width + $cont) / 2 + $tap_encl_end)}]
+    set short [expr {[guapo::tap_length_min $tap_width] - ($tap_y1 - $tap_y0)}]
+    if {$short > 0} {
+        set tap_y0 [expr {$tap_y0 - ($short + 1) / 2}]
+        set tap_y1 [expr {$tap_y1 + ($short + 1) / 2}]
+    }
     set gap [guapo::rule diff_space]
     if {$type eq "nmos"} {
         set tap ptap

@@ -1,0 +1,39 @@
+KITS := sky130 sg13g2
+MAGIC := magic -dnull -noconsole
+TIME := /usr/bin/time -f "cpu $$stage: %U s user, %S s system"
+PRIMITIVES := $(wildcard layout/primitives/*.tcl)
+
+.PHONY: all layout signoff test own-tests
+.DELETE_ON_ERROR:
+
+all: signoff
+
+# LAYOUT
+layout: $(KITS:%=build/layout/%/cells.txt)
+
+# Magic returns 0 after a script error, so the cell list, written last,
+# is the proof that the sweep ran to its end.
+build/layout/%/cells.txt: layout/sweep.tcl $(PRIMITIVES) kits/%.tcl kits/%.magicrc
+	@mkdir -p build/logs
+	@rm -f $@
+	@stage=layout_$*; $(TIME) sh -c '$(MAGIC) -rcfile kits/$*.magicrc layout/sweep.tcl > build/logs/layout_$*.txt 2>&1' \
+		|| { cat build/logs/layout_$*.txt; exit 1; }
+	@test -s $@ || { tail -n 30 build/logs/layout_$*.txt; echo "layout sweep for $* did not finish"; exit 1; }
+
+# SIGN-OFF
+signoff: layout
+	@for kit in $(KITS); do \
+		stage=signoff_primitives_$$kit; \
+		$(TIME) signoff run signoff/primitives_$$kit.toml || exit 1; \
+	done
+
+# OWN TESTS
+own-tests: layout
+	@for kit in $(KITS); do \
+		stage=tests_$$kit; \
+		$(TIME) sh -c "$(MAGIC) -rcfile kits/$$kit.magicrc tests/primitives.tcl > build/logs/tests_$$kit.txt 2>&1" || exit 1; \
+	done
+	@tclsh tests/summary.tcl $(KITS:%=build/tests/%/results.txt)
+
+test: own-tests
+	@$(MAKE) --no-print-directory signoff

@@ -1,0 +1,217 @@
+Design review
+=============
+
+The plan for the GUAPO quadrature ring VCO ("GUAPO architecture") was reviewed
+before design work by reviewers who had no part in it and who were given only the
+requirements and the plan. They looked for failures in ordinary operation, in
+limits and mode changes, and in budgets. The cases were worked by hand, with
+short ngspice runs on stand-in rings for ordinary operation. Each finding was
+checked before the plan changed. The swing bound was checked by derivation, and
+the NMOS pass device by an ngspice operating point (0.11 uA through a 1/0.15 um
+nfet at VGS 0.75 V and VSB 1.05 V on SKY130). The others were checked by
+reasoning through the plan. No requirement was eased, and the plan was changed
+to carry every fix below.
+
+Nothing of the VCO, its benches, the sizing or the gm/ID tables is built yet, so
+most covering rows and runs are marked as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The pair can steer at most IT into a node, so the differential swing
+       cannot exceed 4 IT / (pi^2 f Ctot). At the sized frequency this reduces
+       to 16 / (pi gm/ID), which is 221 mVpp at gm/ID 23. A stand-in ring with G
+       slightly negative reached 119 mVpp, and it reached 298 mVpp only at 0.62
+       of the small-signal frequency.
+     - The tail is sized with the large-signal Gm at the design swing. The load
+       split is chosen for 300 mVpp at IBIAS_min at the weakest corner.
+     - Swing bound and large-signal prediction in the sizing report (not built
+       yet). Swing row at six corners (not built yet).
+   * - 2
+     - high
+     - Together, the power limit (33.3 uA on both kits) and the swing bound hold
+       Ctot near 45 to 52 fF per node. Two 9.6 um mixer switches on each output
+       would take 23 to 37 fF of that on their own.
+     - The mixer switch is fixed at 4 um in two fingers at minimum length on
+       both kits. N is at least 8, and layout capacitance is held to 15 fF per
+       node or less.
+     - Bound checks in the sizing script (not built yet). Power row (not built
+       yet).
+   * - 3
+     - high
+     - A schematic ring is exactly symmetric, so with no .ic its differential
+       mode grows from solver round-off. One stand-in stayed at 1e-14 V for
+       1 us while another started in 33 ns. The start-up figure would then
+       measure netlist order or layout asymmetry.
+     - Each bench applies one deterministic kick after the supply ramp. The
+       startup bench uses the kT/C level (about 15 nA for 1 ns) and the other
+       benches about 20 mV. Ctot / abs(G) is held to 60 ns or less at the
+       weakest corner and IBIAS_min.
+     - Startup row (not built yet). Sizing proof run (not built yet).
+   * - 4
+     - high
+     - The budget counted 300 ns runs and 80 Monte Carlo runs. Real runs must
+       settle first, and the Monte Carlo carrier bench needed about 7 runs per
+       sample. The total came to about 155 CPU-minutes per kit, far beyond
+       60 minutes on 2 cores.
+     - Budgets are counted in CPU-minutes, 100 for the whole of CI. Quadrature
+       is a one-run bench of its own at IBIAS_nom. Searches are seeded secant
+       searches of 4 runs at most. Only the measured pins are saved. The
+       extracted run time is measured on the first layout.
+     - CPU time of each stage, printed by CI (not built yet).
+   * - 5
+     - high
+     - An NMOS injection switch with its gate at VDD is within about 0.1 V of
+       threshold at the level of IP. An ideal 0.5 uA source then charges INJP
+       without limit, and the run fails or locks on a clipped wave.
+     - PMOS pass devices gated by the active-low INJENB. The bench's injection
+       source has a finite parallel resistance, and the lock bench prints the
+       INJP swing.
+     - Lock row at ss 25 C and the INJP swing figure (not built yet).
+   * - 6
+     - medium
+     - Over a 4:1 IBIAS range the load gm/ID falls at the top while Gds/I does
+       not. G turns positive near 1.35 times the nominal bias and the top steps
+       stop oscillating, worst at ss 45 C.
+     - The range is at most 2.5:1 and is chosen from the corner spread. The
+       sizing script checks the sign of G at both ends of the range at every
+       corner.
+     - tune_steps row (not built yet).
+   * - 7
+     - medium
+     - A two-fold wider cross-coupled PMOS moves the frequency by 10 to 20 %.
+       A wide tuning range and the carrier search simply retune it, so no row
+       need fail.
+     - The sizing report predicts the frequency with the fault. The centre row
+       holds the frequency at IBIAS_nom within 5 % of 403.5 MHz at tt and 37 C.
+       If no row fails even then, the fault is listed as a miss and the design
+       is left as it is.
+     - Fault entry for the widened cross-coupled PMOS (not built yet). Centre
+       row (not built yet).
+   * - 8
+     - medium
+     - When the ring does not oscillate, every zero-crossing measure fails and
+       the run is void, which does not count as catching the uncrossed-link
+       fault. A locked run that prints a signed error of -0.3 ppm also fails a
+       bound with only a maximum.
+     - A bench prints a failing value for a dead oscillator (bad_steps counts
+       it) and lists such measures in may_fail. The uncrossed link fails
+       spec:tune_steps. The lock error is printed as a magnitude.
+     - Uncrossed-link fault (not built yet). Lock row (not built yet).
+   * - 9
+     - medium
+     - At 90 % of the final amplitude the frequency still drifts by several
+       percent. A 50 kHz search or a 1 MHz offset read that early is wrong.
+     - A value is accepted when two 25-cycle windows agree within 0.02 % in
+       frequency and 1 % in amplitude, with at most 8 extra windows. Injection
+       starts where the search measured, and the offset reached is printed.
+     - lock.offset_mhz figure (not built yet).
+   * - 10
+     - medium
+     - netgen merges decap devices whose gates are on VDD and compares their
+       total W, so any change in the filler's tile count fails LVS. Hundreds of
+       tiles also slow every extracted run.
+     - The filler boxes and their device count are fixed in the sizes file,
+       with a few long-finger devices in each box.
+     - VCO LVS and CPU time (not built yet).
+   * - 11
+     - medium
+     - A ring check that counts closed p+ loops around a tail also counts
+       filler taps that close around it. A deleted ring can then pass and a good
+       layout can fail.
+     - The check looks only in a band at a fixed clearance around each tail
+       mirror. Fixtures cover a ring deleted inside filler and an outer ring
+       that is present.
+     - Ring-check tests and the deleted-ring fault (not built yet).
+   * - 12
+     - medium
+     - The sizing prediction put the layout estimate in Ctot although the
+       schematic has no layout, so the 20 % proof compared two different
+       circuits, a factor near 2 apart before the large-signal factor.
+     - The schematic prediction leaves the estimate out and is compared with
+       the schematic run. The extracted prediction is kept apart, and the
+       estimate is compared with the phase-node capacitance of the extracted
+       netlist.
+     - Sizing proof test (not built yet).
+   * - 13
+     - medium
+     - The two reference halves are in parallel and each carries IBIAS / 2. A
+       1:N mirror then gives N IBIAS / 2 per tail, and f_high lands near
+       403.5 MHz, short of 406 MHz.
+     - Each mirror is drawn at 1:2N. The carrier bench prints the VDD current
+       divided by 2 IBIAS.
+     - Carrier bench figure and tune_high row (not built yet).
+
+Second review
+-------------
+
+Three more failing cases were found later by reading the plan and the
+specification. That review simulated nothing. We then ran the shortest
+simulation that shows case 14, an ngspice study of two mixer switches on one
+output at tt and 27 C (doc/studies, one deck per kit). The other two cases
+concern benches that do not exist yet, so their rules go into the bench
+descriptions and the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 42 30 24
+
+   * - No.
+     - Failing case
+     - Fix
+     - Status
+   * - 14
+     - The mixer load has no defined common mode, so a bench can leave out its
+       channel capacitance. The switch source and drain are held at the mixer's
+       common mode, which is given no value. At VDD/2 on SKY130 (0.9 V, with IP
+       near 0.8 V) the NMOS switches are off and show mostly overlap
+       capacitance. A working mixer biases its switches near or above threshold
+       with the sources much lower, and then two 4 um x 0.15 um gates add about
+       10 fF of channel capacitance per pin. Half of that on 45 fF lowers the
+       frequency by about 10 %, outside the 5 % of the centre row. All of it
+       needs IT = 3.0e8 A/F x 55 fF = 16.5 uA, about 35 uA in total against
+       33.3 uA.
+     - The mixer common-mode voltage is fixed per kit in the sizes file, at a
+       level where the switch turns on with the specified swing. The sizing,
+       every VCO bench and the mixer use it.
+     - Holds in part. The study puts the VCO output common mode at 0.74 V on
+       SKY130 and 0.68 V on SG13G2 (diode-connected 2 um PMOS at 7 uA). Two
+       switches load a pin with 6.3 fF on SKY130 and 10.3 fF on SG13G2 with
+       source and drain at VDD/2. Biased so that the switch reaches threshold
+       at the output common mode (0 V on SKY130, 0.20 V on SG13G2) the load is
+       10.4 fF and 12.3 fF, so 4.1 fF and 2.0 fF more per pin, not 10 fF. On
+       SKY130 any mixer common mode above about 0.15 V leaves the switch off
+       even at the crest of the swing. The common mode goes into the sizes
+       file with the sizing (not built yet, listed in signoff/pending).
+   * - 15
+     - The lock and carrier rows can pass after the frequency search missed its
+       target. With a lock range of 0.5 MHz, a search that stops at 403.7 MHz
+       instead of 404.5 MHz locks and prints under 100 ppm, although the VCO
+       would not lock from 1 MHz away. lock.offset_mhz is printed but no row
+       reads it. After four runs the carrier search measures power and swing
+       wherever it ended, and a low frequency flatters both.
+     - A search that ends more than 50 kHz from its target prints out-of-limit
+       values for lock.f_err_ppm, carrier.p_supply_uw and carrier.swing_mvpp.
+       The short form does the same.
+     - not built yet, listed in signoff/pending
+   * - 16
+     - Quadrature is never measured with injection on, where the I and Q loads
+       differ. With INJENB low, IP and IN see the switch channel, the INJP and
+       INJN wiring and the source resistance, while QP and QN see only an off
+       switch. At 403.5 MHz and 45 fF the node admittance is 114 uS, and a
+       50 kohm source puts 20 uS on the I nodes alone. That shifts quadrature
+       by about 20 / (2 x 114) rad, or 5 degrees. The quadrature bench is one
+       free-running run, so no row sees the shift, yet the demodulator works in
+       the locked state.
+     - We add a quadrature measurement in the locked state at tt, with a stated
+       injection source resistance and capacitance, held to the same 5 degrees.
+       The Q-side dummy switches are gated by INJENB into a matching load.
+     - not built yet, listed in signoff/pending

@@ -1,0 +1,56 @@
+# GUAPO
+
+GUAPO is a library of Magic Tcl layout primitives for matched analog devices: a common-centroid pair, a current mirror with end dummies, a multi-finger switch, guard rings and a MOS decap filler. Each primitive draws its cell on the kit grid and writes its own SPICE netlist.
+
+The library is proven on a two-cell quadrature ring VCO (Maneatis delay cells, tuned by tail bias current, with an injection-current port) for the 401-406 MHz MedRadio band. The same VCO is built on two kits, SKY130 at 1.8 V and SG13G2 at 1.2 V, each with its own schematics, sizes, benches and layout drawn only from the primitives. Every layout is signed off after Magic RC extraction.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist from source, then runs `signoff run` on every configuration |
+| `make test` | runs the project's own tests, then the same sign-off |
+
+The project needs `signoff`, the sign-off tool installed on the build machine. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
+
+CI runs .ci/run, which installs what it uses, runs `make test` and prints signoff/pending.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice | gm/ID sweeps, benches |
+| xschem | schematics and benches, netlisted to SPICE |
+| Magic | layout generators, RC extraction, LEF |
+| netgen | LVS |
+| KLayout | the kit's DRC deck |
+| OpenVAF | the Verilog-A model of the VCO |
+| signoff | DRC, LVS, extraction, benches on the extracted netlist and the specification rows |
+
+Python (numpy, scipy, spicelib, pytest) is used only for the gm/ID tables, the sizing and the phase-noise extraction.
+
+## Kits
+
+| Kit | signoff kit | NMOS | PMOS | VDD |
+|---|---|---|---|---|
+| SKY130 | sky130 | sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8 | 1.8 V |
+| SG13G2 | ihp-sg13g2 | sg13_lv_nmos | sg13_lv_pmos | 1.2 V |
+
+Both kits are taken from `$PDK_ROOT`. The kit facts that the code uses live in one Tcl file per kit under kits/.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| .ci/ | the CI script |
+| kits/ | kit facts, xschemrc and magicrc per kit |
+| gmid/ | gm/ID sweeps, tables and lookup |
+| sizing/ | the Maneatis sizing script |
+| layout/ | primitives, the VCO generator, the primitive sweep and the ring check |
+| design/ | schematics, symbols, benches and sizes per kit |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| views/ | LEF per kit and the Verilog-A model |
+| doc/ | datasheets, sizing reports, the design review and the crossings study |
+| tests/ | own inputs in cases/, files taken from elsewhere in fixtures/, faults/ and the project's tests |
+
+Build products go under build/ and are never committed.
