@@ -32,8 +32,10 @@ own-tests: layout
 	@for kit in $(KITS); do \
 		stage=tests_$$kit; \
 		$(TIME) sh -c "$(MAGIC) -rcfile kits/$$kit.magicrc tests/primitives.tcl > build/logs/tests_$$kit.txt 2>&1" || exit 1; \
+		stage=bench_tests_$$kit; \
+		$(TIME) sh -c "tclsh tests/pair_bench.tcl $$kit > build/logs/bench_tests_$$kit.txt 2>&1" || exit 1; \
 	done
-	@tclsh tests/summary.tcl $(KITS:%=build/tests/%/results.txt)
+	@tclsh tests/summary.tcl $(KITS:%=build/tests/%/results.txt) $(KITS:%=build/tests/%_bench/results.txt)
 
 test: own-tests
 	@$(MAKE) --no-print-directory signoff

@@ -10,6 +10,7 @@ define_fact pmos        sg13_lv_pmos
 define_fact size_format {w=%su l=%su}
 define_fact models      ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
 define_fact corners     {mos_tt mos_ss mos_ff}
+define_fact spiceinit   {{osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi}}
 define_fact m1_area_min 0.09               ;# M1.d, um2
 define_fact m2_area_min 0.144              ;# M2.d, um2
 define_fact tap_area_min 0.122             ;# Act.d, um2

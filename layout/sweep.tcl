@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] primitives pair.tcl]
 source [file join [file dirname [info script]] primitives ring.tcl]
+source [file join [file dirname [info script]] pair_bench.tcl]
 
 set kit [guapo::kit_of_technology [magic::tech name]]
 guapo::use_kit $kit
@@ -93,63 +94,7 @@ foreach {kind pair} $ring_pairs {
 }
 
 # PAIR BENCH
-# Every pair is placed three times: with the AC drive on GA, with it on
-# GB, and with both own nets fed through 0 V sources for the current ratio.
-set deck [open [file join $bench_dir pairs.spice] w]
-puts $deck "* pair matching bench, written by layout/sweep.tcl"
-puts $deck "Vdd vdd 0 {vdd}"
-puts $deck "Vgate gate 0 {vdd/2}"
-puts $deck "Vmiddle middle 0 {vdd/2}"
-set index 0
-foreach {name type common} $pairs {
-    incr index
-    set rail [expr {$type eq "nmos" ? 0 : "vdd"}]
-    if {$common eq "S"} {
-        set own_level middle
-        set common_level $rail
-    } else {
-        set own_level $rail
-        set common_level middle
-    }
-    # ports are GA GB DA DB S B, or GA GB D SA SB B
-    set still [list $own_level $own_level $common_level]
-    set measured [list ia$index ib$index $common_level]
-    if {$common eq "D"} {
-        set still [list $common_level $own_level $own_level]
-        set measured [list $common_level ia$index ib$index]
-    }
-    puts $deck "* $name"
-    puts $deck "Vga$index ga$index gate dc 0 ac 1"
-    puts $deck "Vgb$index gb$index gate dc 0 ac 1"
-    puts $deck "Xa$index ga$index gate $still $rail $name"
-    puts $deck "Xb$index gate gb$index $still $rail $name"
-    puts $deck "Xc$index gate gate $measured $rail $name"
-    puts $deck "Via$index ia$index $own_level 0"
-    puts $deck "Vib$index ib$index $own_level 0"
-}
-puts $deck ".control"
-puts $deck "op"
-set index 0
-foreach {name type common} $pairs {
-    incr index
-    puts $deck "let mismatch = 200 * (i(Via$index) - i(Vib$index)) / (i(Via$index) + i(Vib$index))"
-    puts $deck "echo \"id_mismatch_pct = \$&mismatch\""
-    puts $deck "echo \"id_ua_$name = \$&i(Via$index)\""
-}
-puts $deck "ac lin 1 1e6 1e6"
-set index 0
-foreach {name type common} $pairs {
-    incr index
-    puts $deck "let cgga = -imag(i(Vga$index)) / (2 * pi * 1e6)"
-    puts $deck "let cggb = -imag(i(Vgb$index)) / (2 * pi * 1e6)"
-    puts $deck "let mismatch = 200 * (cgga - cggb) / (cgga + cggb)"
-    puts $deck "let cgga_ff = cgga * 1e15"
-    puts $deck "echo \"cgg_mismatch_pct = \$&mismatch\""
-    puts $deck "echo \"cgg_a_ff_$name = \$&cgga_ff\""
-}
-puts $deck ".endc"
-puts $deck ".end"
-close $deck
+pair_bench_write [file join $bench_dir pairs.spice] $pairs
 
 # CELL LIST
 set list [open [file join $out cells.txt] w]

@@ -8,47 +8,14 @@ set work [file join $root build tests $kit]
 file delete -force $work
 file mkdir $work
 set guapo::netlist_dir $work
-set report [open [file join $work results.txt] w]
+source [file join $root tests harness.tcl]
+harness_open [file join $work results.txt] $kit
 set serial 0
-
-# HARNESS
-proc record {name passed {detail ""}} {
-    global report kit
-    if {$passed} {
-        puts $report "pass $kit/$name"
-    } else {
-        puts $report "fail $kit/$name $detail"
-    }
-    flush $report
-}
 
 proc fresh_name {} {
     global serial
     incr serial
     return test_cell_$serial
-}
-
-proc expect_error {name pattern script} {
-    set failed [catch {uplevel 1 $script} message]
-    if {!$failed} {
-        record $name 0 "(no error)"
-    } elseif {![string match -nocase $pattern $message]} {
-        record $name 0 "(wrong error: $message)"
-    } else {
-        record $name 1
-    }
-}
-
-proc expect_success {name script} {
-    if {[catch {uplevel 1 $script} message]} {
-        record $name 0 "($message)"
-    } else {
-        record $name 1
-    }
-}
-
-proc expect_equal {name expected actual} {
-    record $name [expr {$expected eq $actual}] "(expected $expected, got $actual)"
 }
 
 set w_min [guapo::microns [guapo::rule w_min]]
@@ -151,6 +118,5 @@ if {[file exists $built_list]} {
     record sweep_equals_configuration 0 "(no $built_list: run make layout first)"
 }
 
-puts $report "done"
-close $report
+harness_close
 quit -noprompt
