@@ -11,6 +11,7 @@ define_fact size_format {W=%s L=%s}
 define_fact models      sky130A/libs.tech/combined/sky130.lib.spice
 define_fact corners     {tt ss ff}
 define_fact spiceinit   {{set ngbehavior=hsa} {set ng_nomodcheck}}
+define_fact sweep_models continuous/        ;# gm/ID decks take only these files of a corner, to skip the slow legacy models
 define_fact m1_area_min 0.083              ;# m1.6, um2
 define_fact m2_area_min 0.0676             ;# m2.6, um2
 define_fact tap_area_min 0.07011           ;# nsd.10b and psd.10b in Magic's rules, um2
