@@ -12,8 +12,9 @@ nfet at VGS 0.75 V and VSB 1.05 V on SKY130). The others were checked by
 reasoning through the plan. No requirement was eased, and the plan was changed
 to carry every fix below.
 
-Nothing of the VCO, its benches, the sizing or the gm/ID tables is built yet, so
-most covering rows and runs are marked as not built yet.
+The gm/ID tables, the sizing script with its bound checks and the 20 % proof
+exist. The VCO layout and its benches do not, so most covering rows are still
+marked as not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,8 @@ most covering rows and runs are marked as not built yet.
        of the small-signal frequency.
      - The tail is sized with the large-signal Gm at the design swing. The load
        split is chosen for 300 mVpp at IBIAS_min at the weakest corner.
-     - Swing bound and large-signal prediction in the sizing report (not built
-       yet). Swing row at six corners (not built yet).
+     - Swing bound and large-signal prediction in the sizing reports. Swing row
+       at six corners (not built yet).
    * - 2
      - high
      - Together, the power limit (33.3 uA on both kits) and the swing bound hold
@@ -43,7 +44,7 @@ most covering rows and runs are marked as not built yet.
      - The mixer switch is fixed at 4 um in two fingers at minimum length on
        both kits. N is at least 8, and layout capacitance is held to 15 fF per
        node or less.
-     - Bound checks in the sizing script (not built yet). Power row (not built
+     - Swing and power bounds of the sizing script (tests/test_sizing.py). Power row (not built
        yet).
    * - 3
      - high
@@ -55,7 +56,8 @@ most covering rows and runs are marked as not built yet.
        startup bench uses the kT/C level (about 15 nA for 1 ns) and the other
        benches about 20 mV. Ctot / abs(G) is held to 60 ns or less at the
        weakest corner and IBIAS_min.
-     - Startup row (not built yet). Sizing proof run (not built yet).
+     - Start-up bound of the sizing script and its kick in the proof bench.
+       Startup row (not built yet).
    * - 4
      - high
      - The budget counted 300 ns runs and 80 Monte Carlo runs. Real runs must
@@ -84,7 +86,8 @@ most covering rows and runs are marked as not built yet.
      - The range is at most 2.5:1 and is chosen from the corner spread. The
        sizing script checks the sign of G at both ends of the range at every
        corner.
-     - tune_steps row (not built yet).
+     - G sign at both ends of the range at every corner, in the sizing
+       script. tune_steps row (not built yet).
    * - 7
      - medium
      - A two-fold wider cross-coupled PMOS moves the frequency by 10 to 20 %.
@@ -140,7 +143,7 @@ most covering rows and runs are marked as not built yet.
        the schematic run. The extracted prediction is kept apart, and the
        estimate is compared with the phase-node capacitance of the extracted
        netlist.
-     - Sizing proof test (not built yet).
+     - Sizing proof test (tests/test_sizing.py).
    * - 13
      - medium
      - The two reference halves are in parallel and each carries IBIAS / 2. A
@@ -148,7 +151,8 @@ most covering rows and runs are marked as not built yet.
        403.5 MHz, short of 406 MHz.
      - Each mirror is drawn at 1:2N. The carrier bench prints the VDD current
        divided by 2 IBIAS.
-     - Carrier bench figure and tune_high row (not built yet).
+     - Tail mirrors of 1:2N in the schematics of both kits. Carrier bench
+       figure and tune_high row (not built yet).
 
 Second review
 -------------
@@ -189,8 +193,9 @@ descriptions and the pending list.
        at the output common mode (0 V on SKY130, 0.20 V on SG13G2) the load is
        10.4 fF and 12.3 fF, so 4.1 fF and 2.0 fF more per pin, not 10 fF. On
        SKY130 any mixer common mode above about 0.15 V leaves the switch off
-       even at the crest of the swing. The common mode goes into the sizes
-       file with the sizing (not built yet, listed in signoff/pending).
+       even at the crest of the swing. Fixed: both sizes files hold the mixer
+       common mode (mixer_cm), which the sizing puts into Ctot and the proof
+       bench puts on every mixer-switch load.
    * - 15
      - The lock and carrier rows can pass after the frequency search missed its
        target. With a lock range of 0.5 MHz, a search that stops at 403.7 MHz
