@@ -10,7 +10,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gmid.kit import ROOT, Kit  # noqa: E402
 
 MEASURED = ("id", "gm", "gds", "cgg", "cgd", "cgs", "cdd")
-DERIVED = ("gmid", "id_w", "ft", "va")
 REQUIRED = ("kit", "device", "model", "process", "temperature", "width_um",
             "length_um", "vds", "vgs") + MEASURED
 

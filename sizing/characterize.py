@@ -14,18 +14,19 @@ SPICE_ENVIRONMENT = {"MALLOC_TOP_PAD_": "268435456", "OMP_NUM_THREADS": "1"}
 
 
 def run(kit, process, temperature, ibias, layout_ff, folder):
-    """The proof bench at one corner and bias, with LAYOUT_FF on each output.
-    The capacitors stand for the layout estimate in this study only."""
+    """The proof bench at one corner, at IBIAS (None keeps IBIAS_nom) and with
+    LAYOUT_FF on each output (None adds nothing). The capacitors stand for
+    the layout estimate in this study only."""
     facts = Kit(kit)
     deck = (ROOT / "build" / "benches" / kit / "tb_proof.spice").read_text().splitlines()
     body = []
     for line in deck[1:]:
-        if line.startswith("Ibias "):
+        if line.startswith("Ibias ") and ibias is not None:
             line = f"Ibias vdd ibias {ibias:.4g}"
         body.append(line)
-        if line.startswith("Vcm "):
+        if line.startswith("Vcm ") and layout_ff is not None:
             body += [f"Clayout_{node} {node} 0 {layout_ff}f" for node in ("ip", "in", "qp", "qn")]
-    header = [f"* characterisation {kit} {process} {temperature} C {ibias:.3g} A",
+    header = [f"* proof bench {kit} {process} {temperature} C",
               f".lib {facts.pdk_path(facts.fact('models'))} {facts.corner_section(process)}",
               f".temp {temperature}"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -34,8 +35,8 @@ def run(kit, process, temperature, ibias, layout_ff, folder):
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, ROOT=str(ROOT), **SPICE_ENVIRONMENT))
     figures = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    if "f_mhz" not in figures:
-        raise RuntimeError(f"no figures in {folder}")
+    if not {"f_mhz", "swing_mvpp", "power_uw", "settled"} <= set(figures):
+        raise RuntimeError(f"no figures in {folder}: {result.stdout[-2000:]}")
     return figures
 
 

@@ -1,9 +1,6 @@
-import dataclasses
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -11,9 +8,9 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import gmid.lookup as lookup  # noqa: E402
-from gmid.kit import ROOT, Kit, KitError  # noqa: E402
+from gmid.kit import ROOT, KitError  # noqa: E402
 from gmid.lookup import TableError  # noqa: E402
-from sizing import maneatis  # noqa: E402
+from sizing import characterize, maneatis  # noqa: E402
 from sizing.maneatis import Corner, Design, SizingError  # noqa: E402
 
 
@@ -40,25 +37,10 @@ def design_of(kit):
 
 # THE 20 % PROOF
 
-def run_proof(kit, folder):
-    facts = Kit(kit)
-    deck = (ROOT / "build" / "benches" / kit / "tb_proof.spice").read_text().splitlines()
-    header = [f"* proof bench {kit}", f".lib {facts.pdk_path(facts.fact('models'))} {facts.corner_section('tt')}",
-              ".temp 27"]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text("\n".join(header + deck[1:]) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(facts.spiceinit()) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, ROOT=str(ROOT)))
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert {"f_mhz", "swing_mvpp", "power_uw", "settled"} <= set(figures), result.stdout[-3000:]
-    return {key: float(value) for key, value in figures.items()}
-
-
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_schematic_prediction_within_20_percent(kit, tmp_path):
     predicted = float(sizes(kit)["predicted_f_schematic"]) / 1e6
-    measured = run_proof(kit, tmp_path)
+    measured = characterize.run(kit, "tt", 27, None, None, tmp_path)
     print(f"{kit}: predicted {predicted:.1f} MHz, simulated {measured['f_mhz']:.1f} MHz, "
           f"{measured['swing_mvpp']:.0f} mVpp, {measured['power_uw']:.1f} uW")
     assert measured["settled"] == 1
