@@ -37,6 +37,10 @@ build/netlist/%/vco.spice: design/%/vco.sch design/%/vco.sym design/%/delay_cell
 	@test -s $@ || { cat build/logs/netlist_$*.txt; echo "no netlist for $*"; exit 1; }
 	@! grep -n '?' $@ || { echo "unresolved size in $@"; exit 1; }
 	@! grep -in '^x.* delay_cell .*m=' $@ || { echo "m= on a delay_cell instance in $@"; exit 1; }
+	@type=$$(echo 'source design/$*/sizes.tcl; puts $$::injection_type' | tclsh); \
+		device=$$(tclsh gmid/facts.tcl $* | awk -F '\t' -v type="$$type" '$$1 == type {print $$2}'); \
+		test -n "$$device" && grep -q "^XMINJP .* $$device " $@ \
+		|| { echo "$@ has no $$type injection pass device, which design/$*/sizes.tcl asks for"; exit 1; }
 
 # BENCHES
 # A bench is a plain deck, so its top level is no subcircuit. xschem exits 10
@@ -44,7 +48,8 @@ build/netlist/%/vco.spice: design/%/vco.sch design/%/vco.sym design/%/delay_cell
 # looks half connected, so the netlist itself is checked instead.
 benches: $(KITS:%=build/benches/%/tb_proof.spice)
 
-build/benches/%/tb_proof.spice: design/%/tb_proof.sch build/netlist/%/vco.spice
+build/benches/%/tb_proof.spice: design/%/tb_proof.sch design/%/vco.sym design/%/sizes.tcl kits/%.xschemrc \
+		build/netlist/%/vco.spice
 	@mkdir -p $(@D) build/logs build/xschem/.xschem
 	@rm -f $@
 	@stage=bench_netlist_$*; $(TIME) sh -c 'HOME=$(CURDIR)/build/xschem $(XSCHEM) --rcfile kits/$*.xschemrc \
@@ -53,6 +58,28 @@ build/benches/%/tb_proof.spice: design/%/tb_proof.sch build/netlist/%/vco.spice
 	@test -s $@ || { cat build/logs/bench_netlist_$*.txt; echo "no bench netlist for $*"; exit 1; }
 	@! grep -n '?' $@ || { echo "unresolved text in $@"; exit 1; }
 	@grep -q '^\.endc' $@ && test "$$(tail -n 1 $@)" = ".end" || { echo "bench netlist $@ is cut short"; exit 1; }
+	@grep -q '^Ibias vdd ibias ' $@ || { echo "no Ibias line from vdd to ibias in $@"; exit 1; }
+	@copies=$$(echo 'source design/$*/sizes.tcl; puts $$::replica_switch_copies' | tclsh); \
+		test "$$(grep -c '^XMREPSWITCH' $@)" = "$$copies" || { echo "$@ does not hold $$copies replica switches"; exit 1; }
+
+# SCHEMATICS
+# The renders under doc/ are committed files, written by `make schematics`.
+# Without zoom_full_center a headless render sits against the bottom edge and
+# loses its lowest row.
+SCHEMATICS := delay_cell vco tb_proof
+.PHONY: schematics
+schematics: $(foreach kit,$(KITS),$(SCHEMATICS:%=doc/schematic_$(kit)_%.svg))
+
+define schematic_rule
+doc/schematic_$(1)_%.svg: design/$(1)/%.sch $(wildcard design/$(1)/*.sym) design/$(1)/sizes.tcl kits/$(1).xschemrc
+	@mkdir -p build/logs build/xschem/.xschem
+	@rm -f $$@
+	@HOME=$(CURDIR)/build/xschem xschem -x -q --svg --plotfile $$@ --rcfile kits/$(1).xschemrc \
+		--tcl "source design/$(1)/sizes.tcl; set dark_colorscheme 0; set zoom_full_center 1" $$< \
+		> build/logs/schematic_$(1)_$$*.txt 2>&1 || { cat build/logs/schematic_$(1)_$$*.txt; exit 1; }
+	@test -s $$@ || { cat build/logs/schematic_$(1)_$$*.txt; echo "no render of $$<"; exit 1; }
+endef
+$(foreach kit,$(KITS),$(eval $(call schematic_rule,$(kit))))
 
 # PYTHON
 .venv/ready: requirements.txt

@@ -193,9 +193,9 @@ descriptions and the pending list.
        at the output common mode (0 V on SKY130, 0.20 V on SG13G2) the load is
        10.4 fF and 12.3 fF, so 4.1 fF and 2.0 fF more per pin, not 10 fF. On
        SKY130 any mixer common mode above about 0.15 V leaves the switch off
-       even at the crest of the swing. Fixed: both sizes files hold the mixer
-       common mode (mixer_cm), which the sizing puts into Ctot and the proof
-       bench puts on every mixer-switch load.
+       even at the crest of the swing. The fixed common mode that first served
+       here left the switches always on, and it was replaced by the replica of
+       case 17.
    * - 15
      - The lock and carrier rows can pass after the frequency search missed its
        target. With a lock range of 0.5 MHz, a search that stops at 403.7 MHz
@@ -220,3 +220,82 @@ descriptions and the pending list.
        injection source resistance and capacitance, held to the same 5 degrees.
        The Q-side dummy switches are gated by INJENB into a matching load.
      - not built yet, listed in signoff/pending
+
+Review of the changed load and sizing
+-------------------------------------
+
+Runs of the sized schematics showed three faults before any layout existed.
+The mixer switches were biased always on, the sizing model predicted neither
+its own schematic nor the widened cross-coupled fault, and SKY130 had 1.5 %
+power margin. The plan was changed (replica bias of the switches,
+first-harmonic prediction of the swing, a power target of 90 % of the limit,
+switched Q dummies with pins of their own), and the changed plan was read once
+more against the requirements alone. The cases below come from that reading.
+Case 19 was partly refuted by a schematic run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 17
+     - high
+     - A fixed switch source and drain level does not follow the VCO common
+       mode, which moves by about 80 mV on SKY130 and 110 mV on SG13G2 over
+       the corners. On SG13G2 the on/off ratio of the switch over the swing
+       then falls to about 5 at ff 45 C (worked from operating points quoted
+       in the plan, not simulated here).
+     - Every bench carries a replica. A PMOS diode at the load's current
+       density gives the output common mode, and NMOS diodes of the switch's
+       geometry below it give the switch level. The sizing chooses the
+       density, tables the on/off ratio at six corners and fails below 10.
+     - Sizing reports (mixer-switch bias table), tests/test_sizing.py
+       (ratio just past 10, worst corner in both orders), and the switch
+       on/off column of the characterisation runs.
+   * - 18
+     - high
+     - The thesis biased its switches at gm/ID 37, above the largest gm/ID of
+       either kit's tables and above 1/UT at 45 C. The inverted lookup has
+       no answer there.
+     - The bias is set by a reachable figure, the replica's current density.
+       The lookup refuses a gm/ID above the largest of its branch.
+     - tests/test_gmid.py (a gm/ID just past the table's largest).
+   * - 19
+     - high
+     - The reading estimated that weak inversion saves only about 1.9 fF a
+       node, so the 90 % power target would be out of reach. The schematic
+       runs refuted the power part. With the replica bias and 15 fF per output
+       the SKY130 ring drew 53.2 uW and SG13G2 35.5 uW for 403.5 MHz at tt
+       37 C (characterisation reports). Extraction may still eat that margin.
+     - The 90 % target stays. Ctot takes the switch gate at the replica's bias,
+       and the sizing fails when its carrier power misses the target.
+     - Sizing reports (power row), tests/test_sizing.py (a power just past
+       54 uW and 36 uW), characterisation reports (tt 37 C carrier).
+   * - 20
+     - high
+     - The Q dummies had no far side pin and no bench could give them the
+       injection source's load. A PMOS pass device gated at 0 V conducts
+       little at the SKY130 output level, so a 1 um device loses much of the
+       injected current into a 100 kohm source.
+     - New pins INJDP and INJDN carry the dummies' far side, and every bench
+       ties them to a copy of the source network without a signal. The pass
+       device is chosen per kit for at least 10 times the source's
+       conductance at every corner, body effect included. SKY130 uses NMOS
+       pass devices behind an inverter of INJENB, SG13G2 uses PMOS.
+     - Sizing reports (injection table), tests/test_sizing.py (ratio just past
+       10 in both orders), LVS and the lock bench (not built yet).
+   * - 21
+     - medium
+     - The first-harmonic prediction holds only while the load conductance G0
+       stays above about -0.4 w Ctot. Deeper, the wave relaxes and a
+       behavioural ring ran 33 % slower than predicted (a plan figure, not
+       rerun here). The widened cross-coupled fault lands there.
+     - The sizing refuses a prediction outside that range and says so. The
+       fault's frequency comes from a schematic run.
+     - tests/test_sizing.py (refusal just past the edge), characterisation
+       reports (fault rows).
+

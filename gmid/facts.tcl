@@ -14,3 +14,6 @@ foreach key [lsort [array names guapo::facts]] {
     set value $guapo::facts($key)
     puts "$key\t[string map {\n { } \t { }} $value]\t[join $value \x1f]"
 }
+foreach role [lsort [array names guapo::rules]] {
+    puts "rule.$role\t$guapo::rules($role)\t$guapo::rules($role)"
+}

@@ -44,6 +44,9 @@ class Kit:
     def has(self, key):
         return key in self.values
 
+    def rule(self, role):
+        return float(self.fact("rule." + role))
+
     @property
     def vdd(self):
         return float(self.fact("vdd"))

@@ -157,3 +157,49 @@ class Table:
 
     def at_gmid(self, quantity, gmid, length, vds):
         return self.value(quantity, length, vds, self.vgs_at_gmid(gmid, length, vds))
+
+
+class PassTable:
+    """Channel conductance per um of an NMOS gated at VDD (body on VSS) and
+    a PMOS gated at VSS (body on VDD) against the level of both terminals,
+    at the shortest length of the kit, with the body effect included."""
+
+    def __init__(self, path):
+        path = pathlib.Path(path)
+        if not path.exists():
+            raise TableError(f"no table {path}: run make tables")
+        try:
+            data = np.load(path, allow_pickle=False)
+            files = set(data.files)
+        except (OSError, ValueError, zipfile.BadZipFile) as error:
+            raise TableError(f"table {path} cannot be read: {error}") from error
+        missing = [key for key in ("kit", "process", "temperature", "width_um", "length_um", "level", "nmos", "pmos")
+                   if key not in files]
+        if missing:
+            raise TableError(f"table {path} lacks {', '.join(missing)}")
+        self.path = path
+        self.length = float(data["length_um"])
+        self.width = float(data["width_um"])
+        self.level = np.asarray(data["level"], dtype=float)
+        if self.level.ndim != 1 or len(self.level) < 2 or not np.all(np.diff(self.level) > 0):
+            raise TableError(f"table {path}: axis level is not a rising list")
+        self.arrays = {}
+        for device in ("nmos", "pmos"):
+            array = np.asarray(data[device], dtype=float)
+            if array.shape != self.level.shape or not np.all(np.isfinite(array)) or np.any(array < 0):
+                raise TableError(f"table {path}: {device} does not hold one conductance per level")
+            self.arrays[device] = array
+
+    @classmethod
+    def load(cls, kit, process, temperature):
+        Kit(kit)
+        return cls(table_path(kit, "pass", process, temperature))
+
+    def conductance(self, device, level):
+        """Siemens per um of width at a terminal LEVEL in volts."""
+        if device not in self.arrays:
+            raise TableError(f"pass device must be nmos or pmos, got '{device}'")
+        if not isinstance(level, (int, float)) or not math.isfinite(level) \
+                or level < self.level[0] or level > self.level[-1]:
+            raise TableError(f"level {level!r} is outside the pass table of {self.path.name}")
+        return float(np.interp(level, self.level, self.arrays[device])) / self.width

@@ -14,6 +14,8 @@ from gmid.kit import ROOT, Kit  # noqa: E402
 
 WIDTH_UM = 2.0                 # one finger, the width the VCO's fingers use
 VGS_STEP = 0.01
+PASS_STEP = 0.01
+PASS_DROP = 0.01
 VDS_STEP = 0.05
 AC_FREQUENCY = 1e6
 CORNERS = [("tt", 25), ("tt", 45), ("ss", 25), ("ss", 45), ("ff", 25), ("ff", 45), ("tt", 27)]
@@ -102,13 +104,55 @@ def write_deck(kit, device, length, process, temperature, folder):
     (folder / ".spiceinit").write_text("\n".join(kit.spiceinit()) + "\n")
 
 
-def run_deck(folder):
+def write_pass_deck(kit, process, temperature, folder):
+    """Channel conductance of an NMOS gated at VDD with its body on VSS and
+    of a PMOS gated at VSS with its body on VDD, at 10 mV across, against
+    the level of both terminals. The body effect of a pass device needs
+    these, since the gm/ID tables hold the source on the body."""
+    size = size_text(kit, (WIDTH_UM, LENGTHS_UM[kit.name][0]))
+    lines = [f"* pass devices {kit.name} {process} {temperature} C"]
+    lines += kit.model_lines(process)
+    lines += [
+        f".temp {temperature}", ".options reltol=1e-4",
+        f"Vdd vdd 0 {kit.vdd}",
+        "Vlevel level 0 0",
+        f"Vn drain_n level {PASS_DROP}",
+        f"Vp drain_p level {PASS_DROP}",
+        f"Xn drain_n vdd level 0 {kit.model('nmos')} {size}",
+        f"Xp drain_p 0 level vdd {kit.model('pmos')} {size}",
+        ".control",
+        "set filetype=ascii",
+        "save i(Vn) i(Vp)",
+        f"dc Vlevel 0 {kit.vdd:.4f} {PASS_STEP}",
+        "write pass.raw",
+        ".endc",
+        ".end",
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pass.raw").unlink(missing_ok=True)
+    (folder / "deck.spice").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit()) + "\n")
+
+
+def read_pass_run(kit, folder):
+    raw = RawRead(str(folder / "pass.raw"), verbose=False)
+    levels = grid(kit.vdd, PASS_STEP)
+    result = {}
+    for device, probe in (("nmos", "i(vn)"), ("pmos", "i(vp)")):
+        current = np.real(raw.get_trace(probe).get_wave())
+        if len(current) != len(levels):
+            raise RuntimeError(f"{folder}: {len(current)} pass points, expected {len(levels)}")
+        result[device] = np.abs(current) / PASS_DROP
+    return levels, result
+
+
+def run_deck(folder, last="ac.raw"):
     environment = dict(os.environ, **SPICE_ENVIRONMENT)
     result = subprocess.run(
         ["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
         capture_output=True, text=True)
     (folder / "run.txt").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / "ac.raw").exists():
+    if result.returncode != 0 or not (folder / last).exists():
         raise RuntimeError(f"ngspice failed in {folder}, see run.txt")
     return folder
 
@@ -173,8 +217,16 @@ def main():
                 folder = runs / f"{device}_{process}_{temperature}_l{length:g}"
                 write_deck(kit, device, length, process, temperature, folder)
                 jobs.append((device, process, temperature, length, folder))
+    passes = []
+    for process, temperature in CORNERS:
+        folder = runs / f"pass_{process}_{temperature}"
+        write_pass_deck(kit, process, temperature, folder)
+        passes.append((process, temperature, folder))
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        list(pool.map(run_deck, [job[4] for job in jobs]))
+        runs_done = [pool.submit(run_deck, job[4]) for job in jobs]
+        runs_done += [pool.submit(run_deck, job[2], "pass.raw") for job in passes]
+        for run in runs_done:
+            run.result()
 
     vds = grid(kit.vdd, VDS_STEP)
     vgs = grid(kit.vdd, VGS_STEP)
@@ -190,6 +242,13 @@ def main():
                 process=process, temperature=float(temperature), width_um=WIDTH_UM,
                 length_um=np.array(lengths), vds=vds, vgs=vgs, **arrays)
             print(f"wrote {path.relative_to(ROOT)}")
+
+    for process, temperature, folder in passes:
+        levels, conductances = read_pass_run(kit, folder)
+        path = table_path(kit.name, "pass", process, temperature)
+        np.savez(path, kit=kit.name, process=process, temperature=float(temperature), width_um=WIDTH_UM,
+                 length_um=lengths[0], level=levels, nmos=conductances["nmos"], pmos=conductances["pmos"])
+        print(f"wrote {path.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -10,22 +11,87 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gmid.kit import ROOT, Kit  # noqa: E402
 
 CORNERS = [("tt", 27), ("tt", 25), ("tt", 45), ("ss", 25), ("ss", 45), ("ff", 25), ("ff", 45)]
+CARRIER = ("tt", 37)
+F_TARGET = 403.5
+SEARCH_TOLERANCE = 0.05          # MHz
+SEARCH_RUNS = 6
+FIGURES = ("f_mhz", "swing_mvpp", "power_uw", "settled", "switch_on_off", "cm_out", "cm_switch")
 SPICE_ENVIRONMENT = {"MALLOC_TOP_PAD_": "268435456", "OMP_NUM_THREADS": "1"}
 
 
-def run(kit, process, temperature, ibias, layout_ff, folder):
+class CharacterizationError(Exception):
+    pass
+
+
+def sizes(kit):
+    values = {}
+    for line in (ROOT / "design" / kit / "sizes.tcl").read_text().splitlines():
+        match = re.match(r"set ::(\w+) (\S+)$", line)
+        if match:
+            values[match.group(1)] = match.group(2)
+    return values
+
+
+def widen_cross(lines, factor):
+    """The cross-coupled loads M2 and M5 of the delay cell, FACTOR times wider."""
+    result, inside, changed = [], False, 0
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "delay_cell"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].upper() in ("XM2", "XM5"):
+            line = re.sub(r"\b([Ww])=(\S+)", lambda match: f"{match.group(1)}={float(match.group(2).rstrip('u')) * factor:g}"
+                          + ("u" if match.group(2).endswith("u") else ""), line, count=1)
+            changed += 1
+        result.append(line)
+    if changed != 2:
+        raise CharacterizationError(f"found {changed} cross-coupled loads in the bench, expected 2")
+    return result
+
+
+def parse(output):
+    """The figures a proof bench prints, each once; anything missing or not
+    a number is an error."""
+    figures = {}
+    for key, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.M):
+        if key in figures:
+            raise CharacterizationError(f"{key} is printed twice")
+        try:
+            figures[key] = float(value)
+        except ValueError as error:
+            raise CharacterizationError(f"{key} = {value} is not a number") from error
+    missing = [key for key in FIGURES if key not in figures]
+    if missing:
+        raise CharacterizationError(f"the bench printed no {', '.join(missing)}")
+    bad = [key for key in FIGURES if not math.isfinite(figures[key])]
+    if bad:
+        raise CharacterizationError(f"{', '.join(bad)} is not a finite number")
+    return figures
+
+
+def run(kit, process, temperature, ibias, layout_ff, folder, cross=1.0, dead_ok=False):
     """The proof bench at one corner, at IBIAS (None keeps IBIAS_nom) and with
     LAYOUT_FF on each output (None adds nothing). The capacitors stand for
-    the layout estimate in this study only."""
+    the layout estimate in this study only. A ring that did not settle is
+    an error unless DEAD_OK."""
     facts = Kit(kit)
-    deck = (ROOT / "build" / "benches" / kit / "tb_proof.spice").read_text().splitlines()
+    bench = ROOT / "build" / "benches" / kit / "tb_proof.spice"
+    if not bench.exists():
+        raise CharacterizationError(f"no bench {bench}: run make benches")
+    deck = bench.read_text().splitlines()
     body = []
     for line in deck[1:]:
         if line.startswith("Ibias ") and ibias is not None:
-            line = f"Ibias vdd ibias {ibias:.4g}"
+            line = f"Ibias vdd ibias {ibias:.6g}"
         body.append(line)
-        if line.startswith("Vcm ") and layout_ff is not None:
-            body += [f"Clayout_{node} {node} 0 {layout_ff}f" for node in ("ip", "in", "qp", "qn")]
+    if ibias is not None and not any(line.startswith("Ibias vdd ibias ") for line in body):
+        raise CharacterizationError("the bench has no line 'Ibias vdd ibias' to set")
+    if layout_ff is not None:
+        body = [f"Clayout_{node} {node} 0 {layout_ff}f" for node in ("ip", "in", "qp", "qn")] + body
+    if cross != 1.0:
+        body = widen_cross(body, cross)
     header = [f"* proof bench {kit} {process} {temperature} C",
               f".lib {facts.pdk_path(facts.fact('models'))} {facts.corner_section(process)}",
               f".temp {temperature}"]
@@ -34,10 +100,44 @@ def run(kit, process, temperature, ibias, layout_ff, folder):
     (folder / ".spiceinit").write_text("\n".join(facts.spiceinit()) + "\n")
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, ROOT=str(ROOT), **SPICE_ENVIRONMENT))
-    figures = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    if not {"f_mhz", "swing_mvpp", "power_uw", "settled"} <= set(figures):
-        raise RuntimeError(f"no figures in {folder}: {result.stdout[-2000:]}")
+    (folder / "run.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacterizationError(f"ngspice failed in {folder}, see run.txt")
+    figures = parse(result.stdout)
+    if figures["settled"] != 1 and not dead_ok:
+        raise CharacterizationError(f"the ring did not settle in {folder}")
     return figures
+
+
+def search(kit, process, temperature, layout_ff, folder, start, target=F_TARGET):
+    """IBIAS for TARGET MHz by a secant search on log IBIAS, from START and
+    10 % above it."""
+    points = []
+    bias = [start, start * 1.1]
+    for index in range(SEARCH_RUNS):
+        current = bias[index]
+        figures = run(kit, process, temperature, current, layout_ff, folder / f"step{index}")
+        points.append((current, figures))
+        if abs(figures["f_mhz"] - target) <= SEARCH_TOLERANCE:
+            return current, figures, len(points)
+        if len(points) >= 2:
+            (a, fa), (b, fb) = points[-2], points[-1]
+            slope = (math.log(fb["f_mhz"]) - math.log(fa["f_mhz"])) / (math.log(b) - math.log(a))
+            if slope <= 0:
+                raise CharacterizationError(f"the frequency does not rise with IBIAS near {b * 1e6:.3f} uA")
+            bias.append(math.exp(math.log(b) + (math.log(target) - math.log(fb["f_mhz"])) / slope))
+    raise CharacterizationError(f"no IBIAS within {SEARCH_TOLERANCE * 1e3:.0f} kHz of {target} MHz "
+                                f"in {SEARCH_RUNS} runs at {process} {temperature} C")
+
+
+# REPORT
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
 
 
 def main():
@@ -47,27 +147,79 @@ def main():
     parser.add_argument("--layout-ff", type=float, default=15.0)
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     arguments = parser.parse_args()
-    folder = ROOT / "build" / "characterize" / arguments.kit
-    jobs = [(process, temperature, ibias) for process, temperature in CORNERS for ibias in arguments.ibias]
+    kit = arguments.kit
+    Kit(kit)
+    folder = ROOT / "build" / "characterize" / kit
+    values = sizes(kit)
+    nominal = float(values["ibias_nom"])
+    maximum = float(values["ibias_max"])
+    layout = arguments.layout_ff
+
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(
-            lambda job: run(arguments.kit, *job, arguments.layout_ff,
-                            folder / f"{job[0]}_{job[1]}_{job[2] * 1e9:.0f}n"), jobs))
+        jobs = [(process, temperature, ibias) for process, temperature in CORNERS for ibias in arguments.ibias]
+        sweep = [pool.submit(run, kit, *job, layout, folder / f"{job[0]}_{job[1]}_{job[2] * 1e9:.0f}n")
+                 for job in jobs]
+        carrier = pool.submit(search, kit, *CARRIER, layout, folder / "carrier", nominal)
+        proof = pool.submit(run, kit, "tt", 27, None, None, folder / "proof_schematic")
+        proof_layout = pool.submit(run, kit, "tt", 27, None, layout, folder / "proof_layout")
+        carrier_bias, carrier_figures, carrier_runs = carrier.result()
+        faults = [pool.submit(run, kit, "tt", 37, bias, layout, folder / f"fault_{name}", 2.0, True)
+                  for name, bias in (("carrier", carrier_bias), ("max", maximum))]
+        sweep = [job.result() for job in sweep]
+        proof, proof_layout = proof.result(), proof_layout.result()
+        faults = [job.result() for job in faults]
+
     command = "python3 sizing/characterize.py " + " ".join(sys.argv[1:])
-    title = f"Characterisation on {arguments.kit.upper()}"
+    title = f"Characterisation on {kit.upper()}"
     lines = [".. written by sizing/characterize.py; do not edit", "", title, "=" * len(title), "",
-             f"The proof bench of the schematic ran with {arguments.layout_ff:g} fF on each output for the",
-             f"layout estimate, at every corner and bias below (``{command}``). The capacitors stand",
-             "for the layout in this study only; the rows of the specification bind on the extracted layout.",
-             "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Corner", "     - IBIAS (uA)", "     - f (MHz)", "     - Swing (mVpp)", "     - Power (uW)"]
-    for (process, temperature, ibias), figures in zip(jobs, results):
-        lines += [f"   * - {process} {temperature} C", f"     - {ibias * 1e6:.3f}", f"     - {figures['f_mhz']:.1f}",
-                  f"     - {figures['swing_mvpp']:.0f}", f"     - {figures['power_uw']:.1f}"]
-    path = ROOT / "doc" / f"characterization_{arguments.kit}.rst"
-    path.write_text("\n".join(lines) + "\n")
+             f"These runs of the proof bench were made by ``{command}``. The bench loads every output with two",
+             "mixer-switch gates biased from the replica and holds the injection source networks on INJP,",
+             f"INJN, INJDP and INJDN with injection off. Except for the proof rows, {layout:g} fF on each output",
+             "stands for the layout estimate. The rows of the specification bind on the extracted layout, not",
+             "on these runs.", "",
+             "Corners and bias", "----------------", ""]
+    rows = []
+    for (process, temperature, ibias), figures in zip(jobs, sweep):
+        rows.append([f"{process} {temperature} C", f"{ibias * 1e6:.3f}", f"{figures['f_mhz']:.1f}",
+                     f"{figures['swing_mvpp']:.0f}", f"{figures['power_uw']:.1f}", f"{figures['switch_on_off']:.0f}",
+                     f"{figures['cm_out']:.3f}", f"{figures['cm_switch']:.3f}"])
+    lines += table(["Corner", "IBIAS (uA)", "f (MHz)", "Swing (mVpp)", "Power (uW)", "Switch on/off",
+                    "Output level (V)", "Switch level (V)"], rows)
+    lines += ["Carrier at tt 37 C", "------------------", "",
+              f"A secant search on IBIAS found {carrier_figures['f_mhz']:.2f} MHz at {carrier_bias * 1e6:.3f} uA "
+              f"in {carrier_runs} runs.", ""]
+    lines += table(["IBIAS (uA)", "f (MHz)", "Swing (mVpp)", "Power (uW)", "Switch on/off"],
+                   [[f"{carrier_bias * 1e6:.3f}", f"{carrier_figures['f_mhz']:.2f}",
+                     f"{carrier_figures['swing_mvpp']:.0f}", f"{carrier_figures['power_uw']:.1f}",
+                     f"{carrier_figures['switch_on_off']:.0f}"]])
+    lines += ["Prediction against the schematic", "--------------------------------", "",
+              "At tt 27 C and IBIAS_nom, without and with the layout estimate. The predictions are those",
+              "that design/KIT/sizes.tcl records.", ""]
+    rows = []
+    for name, key, figures in (("schematic", "schematic", proof), ("layout estimate", "layout", proof_layout)):
+        predicted_f = float(values[f"predicted_f_{key}"]) / 1e6
+        predicted_swing = float(values[f"predicted_swing_{key}"]) * 1e3
+        rows.append([name, f"{predicted_f:.1f}", f"{figures['f_mhz']:.1f}",
+                     f"{(predicted_f - figures['f_mhz']) / figures['f_mhz']:+.1%}",
+                     f"{predicted_swing:.0f}", f"{figures['swing_mvpp']:.0f}"])
+    lines += table(["Case", "Predicted f (MHz)", "Simulated f (MHz)", "Error", "Predicted swing (mVpp)",
+                    "Simulated swing (mVpp)"], rows)
+    lines += ["Cross-coupled loads widened two-fold", "------------------------------------", "",
+              "M2 and M5 twice as wide in the bench netlist, at tt 37 C.", ""]
+    rows = []
+    for (name, bias), figures in zip((("IBIAS for 403.5 MHz without the fault", carrier_bias),
+                                      ("IBIAS_max", maximum)), faults):
+        state = f"{figures['f_mhz']:.1f}" if figures["settled"] == 1 else "did not settle"
+        rows.append([name, f"{bias * 1e6:.3f}", state, f"{figures['swing_mvpp']:.0f}"])
+    lines += table(["Bias", "IBIAS (uA)", "f (MHz)", "Swing (mVpp)"], rows)
+    path = ROOT / "doc" / f"characterization_{kit}.rst"
+    path.write_text("\n".join(lines))
     print("\n".join(lines))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except CharacterizationError as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        sys.exit(1)

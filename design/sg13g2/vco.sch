@@ -5,122 +5,142 @@ K {}
 V {}
 S {}
 E {}
-N 100 -220 120 -220 {lab=QN}
-N 100 -180 120 -180 {lab=QP}
-N 100 -160 120 -160 {lab=IBIAS}
-N 280 -220 300 -220 {lab=IP}
-N 280 -180 300 -180 {lab=IN}
-N 200 -300 200 -280 {lab=VDD}
-N 200 -120 200 -100 {lab=VSS}
-N 500 -220 520 -220 {lab=IP}
-N 500 -180 520 -180 {lab=IN}
-N 500 -160 520 -160 {lab=IBIAS}
-N 680 -220 700 -220 {lab=QP}
-N 680 -180 700 -180 {lab=QN}
-N 600 -300 600 -280 {lab=VDD}
-N 600 -120 600 -100 {lab=VSS}
-N 160 140 180 140 {lab=INJENB}
-N 220 140 240 140 {lab=VDD}
-N 220 90 220 110 {lab=INJP}
-N 220 170 220 190 {lab=IP}
-N 360 140 380 140 {lab=INJENB}
-N 420 140 440 140 {lab=VDD}
-N 420 90 420 110 {lab=INJN}
-N 420 170 420 190 {lab=IN}
-N 560 140 580 140 {lab=VDD}
-N 620 140 640 140 {lab=VDD}
-N 620 90 620 110 {lab=VDD}
-N 620 170 620 190 {lab=QP}
-N 760 140 780 140 {lab=VDD}
-N 820 140 840 140 {lab=VDD}
-N 820 90 820 110 {lab=VDD}
-N 820 170 820 190 {lab=QN}
-N 160 340 180 340 {lab=VDD}
-N 220 340 240 340 {lab=VSS}
-N 220 290 220 310 {lab=VSS}
-N 220 370 220 390 {lab=VSS}
-C {iopin.sym} -200 -240 0 0 {name=p0 lab=VDD}
-C {iopin.sym} -200 -200 0 0 {name=p1 lab=VSS}
-C {ipin.sym} -200 -160 0 0 {name=p2 lab=IBIAS}
-C {ipin.sym} -200 -120 0 0 {name=p3 lab=INJENB}
-C {ipin.sym} -200 -80 0 0 {name=p4 lab=INJP}
-C {ipin.sym} -200 -40 0 0 {name=p5 lab=INJN}
-C {opin.sym} -60 -240 0 0 {name=p6 lab=IP}
-C {opin.sym} -60 -200 0 0 {name=p7 lab=IN}
-C {opin.sym} -60 -160 0 0 {name=p8 lab=QP}
-C {opin.sym} -60 -120 0 0 {name=p9 lab=QN}
-T {RING, Q OUTPUTS CROSSED INTO CELL I} 80 -340 0 0 0.4 0.4 {}
-C {delay_cell.sym} 200 -200 0 0 {name=XI}
-C {lab_pin.sym} 100 -220 0 0 {name=p12 lab=QN}
-C {lab_pin.sym} 100 -180 0 0 {name=p13 lab=QP}
-C {lab_pin.sym} 100 -160 0 0 {name=p14 lab=IBIAS}
-C {lab_pin.sym} 300 -220 0 1 {name=p15 lab=IP}
-C {lab_pin.sym} 300 -180 0 1 {name=p16 lab=IN}
-C {lab_pin.sym} 200 -300 0 1 {name=p17 lab=VDD}
-C {lab_pin.sym} 200 -100 0 1 {name=p18 lab=VSS}
-C {delay_cell.sym} 600 -200 0 0 {name=XQ}
-C {lab_pin.sym} 500 -220 0 0 {name=p20 lab=IP}
-C {lab_pin.sym} 500 -180 0 0 {name=p21 lab=IN}
-C {lab_pin.sym} 500 -160 0 0 {name=p22 lab=IBIAS}
-C {lab_pin.sym} 700 -220 0 1 {name=p23 lab=QP}
-C {lab_pin.sym} 700 -180 0 1 {name=p24 lab=QN}
-C {lab_pin.sym} 600 -300 0 1 {name=p25 lab=VDD}
-C {lab_pin.sym} 600 -100 0 1 {name=p26 lab=VSS}
-T {INJECTION} 80 60 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 140 0 0 {name=MINJP
+N 0 -80 0 -140 {}
+N 0 80 0 120 {}
+N 440 -80 440 -140 {}
+N 440 80 440 120 {}
+N 80 -20 220 -20 {}
+N 220 -20 360 -20 {}
+N 80 20 220 20 {}
+N 220 20 360 20 {}
+N 520 -20 600 -20 {}
+N 600 -20 600 -200 {}
+N 600 -200 440 -200 {}
+N 440 -200 260 -200 {}
+N 180 -240 -200 -240 {}
+N -200 -240 -200 20 {}
+N -200 20 -80 20 {}
+N 520 20 640 20 {}
+N 640 20 640 -240 {}
+N 640 -240 440 -240 {}
+N 440 -240 260 -240 {}
+N 180 -200 -160 -200 {}
+N -160 -200 -160 -20 {}
+N -160 -20 -80 -20 {}
+N -300 160 -120 160 {}
+N -120 160 320 160 {}
+N -80 40 -120 40 {}
+N -120 40 -120 160 {}
+N 360 40 320 40 {}
+N 320 40 320 160 {}
+N 20 350 20 320 {}
+N 20 320 -80 320 {}
+N 20 410 20 460 {}
+N 20 380 26 380 {}
+N 26 380 26 440 {}
+N -20 380 -60 380 {}
+N -60 380 -60 500 {}
+N 260 350 260 320 {}
+N 260 320 160 320 {}
+N 260 410 260 460 {}
+N 260 380 266 380 {}
+N 266 380 266 440 {}
+N 220 380 180 380 {}
+N 180 380 180 500 {}
+N 580 350 580 320 {}
+N 580 320 480 320 {}
+N 580 410 580 460 {}
+N 580 380 586 380 {}
+N 586 380 586 440 {}
+N 540 380 500 380 {}
+N 500 380 500 500 {}
+N 820 350 820 320 {}
+N 820 320 720 320 {}
+N 820 410 820 460 {}
+N 820 380 826 380 {}
+N 826 380 826 440 {}
+N 780 380 740 380 {}
+N 740 380 740 500 {}
+N -200 500 -60 500 {}
+N -60 500 180 500 {}
+N 180 500 500 500 {}
+N 500 500 740 500 {}
+N 780 -80 740 -80 {}
+N 820 -110 820 -140 {}
+N 820 -80 820 -50 {}
+N 820 -50 820 -20 {}
+N 260 -200 180 -240 {}
+N 260 -240 180 -200 {}
+C {iopin.sym} -520 -240 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} -520 -200 0 0 {name=p_VSS lab=VSS}
+C {ipin.sym} -300 160 0 0 {name=p_IBIAS lab=IBIAS}
+C {ipin.sym} -200 500 0 0 {name=p_INJENB lab=INJENB}
+C {ipin.sym} -80 320 0 0 {name=p_INJP lab=INJP}
+C {ipin.sym} 160 320 0 0 {name=p_INJN lab=INJN}
+C {ipin.sym} 480 320 0 0 {name=p_INJDP lab=INJDP}
+C {ipin.sym} 720 320 0 0 {name=p_INJDN lab=INJDN}
+C {opin.sym} -520 -120 0 0 {name=p_IP lab=IP}
+C {opin.sym} -520 -80 0 0 {name=p_IN lab=IN}
+C {opin.sym} -520 -40 0 0 {name=p_QP lab=QP}
+C {opin.sym} -520 0 0 0 {name=p_QN lab=QN}
+T {RING} -200 -330 0 0 0.4 0.4 {}
+T {crossed link, QP into INN and QN into INP} 40 -300 0 0 0.3 0.3 {}
+C {delay_cell.sym} 0 0 0 0 {name=XI}
+C {delay_cell.sym} 440 0 0 0 {name=XQ}
+C {lab_pin.sym} 0 -140 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 0 120 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 440 -140 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} 440 120 0 1 {name=l25 lab=VSS}
+C {lab_wire.sym} 220 -20 0 0 {name=w8 lab=IP}
+C {lab_wire.sym} 220 20 0 0 {name=w9 lab=IN}
+C {lab_wire.sym} 440 -200 0 0 {name=w10 lab=QP}
+C {lab_wire.sym} 440 -240 0 0 {name=w11 lab=QN}
+T {INJECTION PASS DEVICES} -80 240 0 0 0.4 0.4 {}
+T {Q DUMMIES} 480 240 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 380 0 0 {name=MINJP
 w="tcleval([device_width $::injection_w $::injection_fingers])"
 l="tcleval([device_length $::injection_l])"
 ng="tcleval($::injection_fingers)"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 160 140 0 0 {name=p29 lab=INJENB}
-C {lab_pin.sym} 240 140 0 1 {name=p30 lab=VDD}
-C {lab_pin.sym} 220 90 0 1 {name=p31 lab=INJP}
-C {lab_pin.sym} 220 190 0 1 {name=p32 lab=IP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 140 0 0 {name=MINJN
+C {lab_pin.sym} 20 460 0 0 {name=l26 lab=IP}
+C {lab_pin.sym} 26 440 0 1 {name=l27 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 380 0 0 {name=MINJN
 w="tcleval([device_width $::injection_w $::injection_fingers])"
 l="tcleval([device_length $::injection_l])"
 ng="tcleval($::injection_fingers)"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 360 140 0 0 {name=p34 lab=INJENB}
-C {lab_pin.sym} 440 140 0 1 {name=p35 lab=VDD}
-C {lab_pin.sym} 420 90 0 1 {name=p36 lab=INJN}
-C {lab_pin.sym} 420 190 0 1 {name=p37 lab=IN}
-T {DUMMIES} 520 60 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 140 0 0 {name=MDUMP
+C {lab_pin.sym} 260 460 0 0 {name=l28 lab=IN}
+C {lab_pin.sym} 266 440 0 1 {name=l29 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 380 0 0 {name=MDUMP
 w="tcleval([device_width $::injection_w $::injection_fingers])"
 l="tcleval([device_length $::injection_l])"
 ng="tcleval($::injection_fingers)"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 560 140 0 0 {name=p40 lab=VDD}
-C {lab_pin.sym} 640 140 0 1 {name=p41 lab=VDD}
-C {lab_pin.sym} 620 90 0 1 {name=p42 lab=VDD}
-C {lab_pin.sym} 620 190 0 1 {name=p43 lab=QP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 140 0 0 {name=MDUMN
+C {lab_pin.sym} 580 460 0 0 {name=l30 lab=QP}
+C {lab_pin.sym} 586 440 0 1 {name=l31 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 380 0 0 {name=MDUMN
 w="tcleval([device_width $::injection_w $::injection_fingers])"
 l="tcleval([device_length $::injection_l])"
 ng="tcleval($::injection_fingers)"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 760 140 0 0 {name=p45 lab=VDD}
-C {lab_pin.sym} 840 140 0 1 {name=p46 lab=VDD}
-C {lab_pin.sym} 820 90 0 1 {name=p47 lab=VDD}
-C {lab_pin.sym} 820 190 0 1 {name=p48 lab=QN}
-T {DECAP FILLER} 80 260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 0 {name=MDECAP
+C {lab_pin.sym} 820 460 0 0 {name=l32 lab=QN}
+C {lab_pin.sym} 826 440 0 1 {name=l33 lab=VDD}
+T {DECAP FILLER} 720 -180 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -80 0 0 {name=MDECAP
 w="tcleval([device_width $::decap_w $::decap_fingers])"
 l="tcleval([device_length $::decap_l])"
 ng="tcleval($::decap_fingers)"
 m="tcleval($::decap_count)"
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 160 340 0 0 {name=p51 lab=VDD}
-C {lab_pin.sym} 240 340 0 1 {name=p52 lab=VSS}
-C {lab_pin.sym} 220 290 0 1 {name=p53 lab=VSS}
-C {lab_pin.sym} 220 390 0 1 {name=p54 lab=VSS}
+C {lab_pin.sym} 740 -80 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 820 -140 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 820 -20 0 1 {name=l36 lab=VSS}

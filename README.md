@@ -13,7 +13,7 @@ The library is proven on a two-cell quadrature ring VCO (Maneatis delay cells, t
 
 The project needs `signoff`, the sign-off tool installed on the build machine. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
 
-CI runs .ci/run, which installs what it uses, runs `make test` and prints signoff/pending. `make tables` builds the gm/ID tables alone, and `make figures` rewrites the committed figures and tables of doc/gmid.rst from them. `make sizing` reruns the sizing with the command recorded in each design/KIT/sizes.tcl, and `python3 sizing/characterize.py --kit KIT --ibias ...` runs the proof bench over corners and bias with the layout estimate (doc/characterization_KIT.rst).
+CI runs .ci/run, which installs what it uses, runs `make test` and prints signoff/pending. `make tables` builds the gm/ID tables alone, and `make figures` rewrites the committed figures and tables of doc/gmid.rst from them. `make sizing` reruns the sizing with the command recorded in each design/KIT/sizes.tcl, and `python3 sizing/characterize.py --kit KIT --ibias ...` runs the proof bench over corners and bias with the layout estimate, searches the carrier at tt 37 C and runs the widened cross-coupled fault (doc/characterization_KIT.rst). `make schematics` renders the schematics of both kits to SVG under doc/.
 
 The Python parts run in a virtual environment, .venv, that make creates from requirements.txt (numpy, scipy, spicelib and pytest from PyPI).
 
