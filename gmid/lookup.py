@@ -22,22 +22,27 @@ def table_path(kit, device, process, temperature):
     return ROOT / "build" / "gmid" / kit / f"{device}_{process}_{temperature:g}.npz"
 
 
+def open_table(path, required):
+    if not path.exists():
+        raise TableError(f"no table {path}: run make tables")
+    try:
+        data = np.load(path, allow_pickle=False)
+        files = set(data.files)
+    except (OSError, ValueError, zipfile.BadZipFile) as error:
+        raise TableError(f"table {path} cannot be read: {error}") from error
+    missing = [key for key in required if key not in files]
+    if missing:
+        raise TableError(f"table {path} lacks {', '.join(missing)}")
+    return data
+
+
 class Table:
     """One device at one corner: values on the grid (L, VDS, VGS), with
     VGS and VDS as magnitudes, so a PMOS reads like an NMOS."""
 
     def __init__(self, path):
         path = pathlib.Path(path)
-        if not path.exists():
-            raise TableError(f"no table {path}: run make tables")
-        try:
-            data = np.load(path, allow_pickle=False)
-            files = set(data.files)
-        except (OSError, ValueError, zipfile.BadZipFile) as error:
-            raise TableError(f"table {path} cannot be read: {error}") from error
-        missing = [key for key in REQUIRED if key not in files]
-        if missing:
-            raise TableError(f"table {path} lacks {', '.join(missing)}")
+        data = open_table(path, REQUIRED)
 
         # GRID
         self.path = path
@@ -166,17 +171,7 @@ class PassTable:
 
     def __init__(self, path):
         path = pathlib.Path(path)
-        if not path.exists():
-            raise TableError(f"no table {path}: run make tables")
-        try:
-            data = np.load(path, allow_pickle=False)
-            files = set(data.files)
-        except (OSError, ValueError, zipfile.BadZipFile) as error:
-            raise TableError(f"table {path} cannot be read: {error}") from error
-        missing = [key for key in ("kit", "process", "temperature", "width_um", "length_um", "level", "nmos", "pmos")
-                   if key not in files]
-        if missing:
-            raise TableError(f"table {path} lacks {', '.join(missing)}")
+        data = open_table(path, ("kit", "process", "temperature", "width_um", "length_um", "level", "nmos", "pmos"))
         self.path = path
         self.length = float(data["length_um"])
         self.width = float(data["width_um"])

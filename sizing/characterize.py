@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gmid.kit import ROOT, Kit  # noqa: E402
+from sizing.report import table  # noqa: E402
 
 CORNERS = [("tt", 27), ("tt", 25), ("tt", 45), ("ss", 25), ("ss", 45), ("ff", 25), ("ff", 45)]
 CARRIER = ("tt", 37)
@@ -131,14 +132,6 @@ def search(kit, process, temperature, layout_ff, folder, start, target=F_TARGET)
 
 
 # REPORT
-
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
 
 def main():
     parser = argparse.ArgumentParser(description="frequency, swing and power over corners and bias")

@@ -14,13 +14,7 @@ from sizing import characterize, maneatis  # noqa: E402
 from sizing.maneatis import Corner, Design, SizingError  # noqa: E402
 
 
-def sizes(kit):
-    values = {}
-    for line in (ROOT / "design" / kit / "sizes.tcl").read_text().splitlines():
-        match = re.match(r"set ::(\w+) (\S+)$", line)
-        if match:
-            values[match.group(1)] = match.group(2)
-    return values
+sizes = characterize.sizes
 
 
 def design_of(kit, layout_ff=15.0):
