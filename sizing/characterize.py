@@ -52,9 +52,10 @@ def widen_cross(lines, factor):
     return result
 
 
-def parse(output):
-    """The figures a proof bench prints, each once; anything missing or not
-    a number is an error."""
+def parse(output, names=FIGURES):
+    """The figures NAMES that a run prints as 'name = value', each once.
+    Any printed figure that is repeated or not a number is an error, and so
+    is a missing or infinite one of NAMES."""
     figures = {}
     for key, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.M):
         if key in figures:
@@ -63,13 +64,13 @@ def parse(output):
             figures[key] = float(value)
         except ValueError as error:
             raise CharacterizationError(f"{key} = {value} is not a number") from error
-    missing = [key for key in FIGURES if key not in figures]
+    missing = [key for key in names if key not in figures]
     if missing:
-        raise CharacterizationError(f"the bench printed no {', '.join(missing)}")
-    bad = [key for key in FIGURES if not math.isfinite(figures[key])]
+        raise CharacterizationError(f"the run printed no {', '.join(missing)}")
+    bad = [key for key in names if not math.isfinite(figures[key])]
     if bad:
         raise CharacterizationError(f"{', '.join(bad)} is not a finite number")
-    return figures
+    return {key: figures[key] for key in names}
 
 
 def run(kit, process, temperature, ibias, layout_ff, folder, cross=1.0, dead_ok=False):

@@ -11,7 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from gmid.kit import Kit  # noqa: E402
-from sizing import maneatis  # noqa: E402
+from sizing import characterize, maneatis  # noqa: E402
 
 KITS = ["sky130", "sg13g2"]
 NODES = ("ip", "in", "qp", "qn")
@@ -27,7 +27,7 @@ C_SHARE = 0.05                   # of Ctot
 G_SHARE = 0.4                    # of the smallest conductance term
 
 
-class AdmittanceError(Exception):
+class AdmittanceError(characterize.CharacterizationError):
     pass
 
 
@@ -43,25 +43,7 @@ sizing_tests = load_sizing_tests()
 
 # OUTPUT OF A RUN
 
-def parse(output, names):
-    """The figures NAMES that a deck echoes as 'name = value', each once.
-    Anything missing, repeated or not a finite number is an error."""
-    figures = {}
-    for key, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.M):
-        if key not in names:
-            continue
-        if key in figures:
-            raise AdmittanceError(f"{key} is printed twice")
-        try:
-            figures[key] = float(value)
-        except ValueError as error:
-            raise AdmittanceError(f"{key} = {value} is not a number") from error
-        if not math.isfinite(figures[key]):
-            raise AdmittanceError(f"{key} = {value} is not a finite number")
-    missing = [key for key in names if key not in figures]
-    if missing:
-        raise AdmittanceError(f"the run printed no {', '.join(missing)}")
-    return figures
+parse = characterize.parse
 
 
 def simulate(kit, text, folder, names):
@@ -257,18 +239,18 @@ def test_parse_reads_each_figure():
 
 
 def test_parse_refuses_a_missing_figure():
-    with pytest.raises(AdmittanceError, match="printed no supply"):
+    with pytest.raises(characterize.CharacterizationError, match="printed no supply"):
         parse("level_ip = 8.716e-01\n", ["level_ip", "supply"])
-    with pytest.raises(AdmittanceError, match="printed no"):
+    with pytest.raises(characterize.CharacterizationError, match="printed no"):
         parse("", ["level_ip"])
 
 
 @pytest.mark.parametrize("value", ["8.7x16e-01", "$&level_ip", "nan"])
 def test_parse_refuses_a_garbled_figure(value):
-    with pytest.raises(AdmittanceError, match="level_ip"):
+    with pytest.raises(characterize.CharacterizationError, match="level_ip"):
         parse(f"level_ip = {value}\nsupply = 3.51e-05\n", ["level_ip", "supply"])
 
 
 def test_parse_refuses_a_repeated_figure():
-    with pytest.raises(AdmittanceError, match="twice"):
+    with pytest.raises(characterize.CharacterizationError, match="twice"):
         parse(ECHOED + ECHOED, ["level_ip", "supply"])
