@@ -17,6 +17,7 @@ define_fact tap_area_min 0.122             ;# Act.d, um2
 define_fact implant_area_min 0.25          ;# pSD.k, um2
 define_fact via1_drawn_with_enclosure 1    ;# Magic's via1 holds the cut with its metal enclosure
 define_fact deep_nwell  0
+define_fact ring_box_min 1.0            ;# um, keeps Act.e and pSD.l inside a ring
 
 # MAGIC LAYERS
 define_layer ndiff          ndiff

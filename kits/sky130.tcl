@@ -17,6 +17,7 @@ define_fact m2_area_min 0.0676             ;# m2.6, um2
 define_fact tap_area_min 0.07011           ;# nsd.10b and psd.10b in Magic's rules, um2
 define_fact via1_drawn_with_enclosure 1    ;# Magic's via1 includes via.4a on both metals
 define_fact deep_nwell  1
+define_fact ring_box_min 1.0            ;# um, keeps m1.7 and the psdm.1 and nsdm.1 hole inside a ring
 
 # MAGIC LAYERS
 define_layer ndiff          ndiff
@@ -60,6 +61,7 @@ define_rule pcont_to_ptap       licon.9+psdm.5a 0.235
 define_rule local_width         li.1        0.17
 define_rule local_space         li.3        0.17
 define_rule local_encl_cont_end li.5        0.08
+define_rule local_via_space     mcon.2      0.19
 define_rule m1_width            m1.1        0.14
 define_rule m1_space            m1.2        0.14
 define_rule m1_encl_cont        m1.4        0.03

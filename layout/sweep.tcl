@@ -48,20 +48,33 @@ lappend pairs $name pmos S
 # RINGS
 # A ring alone holds no device, so every swept ring encloses a pair and is
 # signed off with it; the pair's body reaches the ring through the well.
-proc ring_around {kind pair} {
+# Without a box the ring keeps the clearance around the pair; a given box
+# in microns is named in the cell and holds the pair at its centre.
+proc ring_around {kind pair {box {}}} {
     global kit out
     set name ring_${kind}_$pair
     lassign [guapo::cell_box $pair] x0 y0 x1 y1
     set clearance [expr {max([guapo::rule diff_space], [guapo::rule nwell_to_ndiff], [guapo::rule m1_space], [guapo::rule m2_space])}]
     set width [expr {$x1 - $x0 + 2 * $clearance}]
     set height [expr {$y1 - $y0 + 2 * $clearance}]
+    if {[llength $box]} {
+        set name ring_${kind}_[string map {. p} [format %.3fx%.3f {*}$box]]
+        lassign [lmap value $box {guapo::grid_units $value}] box_width box_height
+        if {$box_width < $width || $box_height < $height} {
+            error "box [join $box { x }] um is too small for $pair"
+        }
+        set width $box_width
+        set height $box_height
+    }
     ring $kit guard_$name $kind [guapo::microns $width] [guapo::microns $height]
     set net [expr {$kind eq "substrate" ? "VSS" : "VDD"}]
 
     guapo::new_cell $name [list $net]
     magic::box 0 0 0 0
     magic::getcell guard_$name child 0 0 parent 0um 0um
-    magic::getcell $pair child 0 0 parent [guapo::microns [expr {$clearance - $x0}]]um [guapo::microns [expr {$clearance - $y0}]]um
+    set dx [expr {($width - $x1 + $x0) / 2 - $x0}]
+    set dy [expr {($height - $y1 + $y0) / 2 - $y0}]
+    magic::getcell $pair child 0 0 parent [guapo::microns $dx]um [guapo::microns $dy]um
     set box [guapo::pin_box guard_$name $net]
     guapo::paint metal1 {*}$box
     guapo::pin $net metal1 {*}$box
@@ -83,14 +96,24 @@ proc ring_around {kind pair} {
     write_cell $name
 }
 
-set ring_pairs [list \
-    substrate pair_nmos_w[size_name $w_min]_f2 substrate pair_nmos_w2p00_f6 \
-    nwell pair_pmos_w[size_name $w_min]_f2 nwell pair_pmos_w2p00_f6]
+# Each kind closes around the smallest pair and the widest many-finger
+# pairs, then around the smallest pair in larger boxes. Those sizes are off
+# the 0.01 um grid. Side rows kept only the licon spacing from the corners
+# would break mcon.2 there on SKY130, at the first two boxes in substrate
+# and n-well rings and at the last two in deep rings.
+set ring_kinds {substrate nmos nwell pmos}
 if {[guapo::fact deep_nwell]} {
-    lappend ring_pairs deep pair_nmos_w[size_name $w_min]_f2 deep pair_nmos_w2p00_f6
+    lappend ring_kinds deep nmos
 }
-foreach {kind pair} $ring_pairs {
-    ring_around $kind $pair
+set ring_boxes {{6.245 4.400} {6.265 5.140} {6.090 4.665} {7.395 3.950}}
+foreach {kind type} $ring_kinds {
+    set smallest pair_${type}_w[size_name $w_min]_f2
+    foreach pair [list $smallest pair_${type}_w1p00_f6 pair_${type}_w2p00_f4 pair_${type}_w2p00_f6] {
+        ring_around $kind $pair
+    }
+    foreach box $ring_boxes {
+        ring_around $kind $smallest $box
+    }
 }
 
 # PAIR BENCH

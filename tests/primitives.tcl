@@ -79,19 +79,43 @@ foreach {fingers dummies common} {4 1 S 2 0 S 4 1 D 6 1 D} {
 }
 
 # RINGS
-set space [guapo::rule diff_space]
+set space [lindex [ring_smallest substrate] 0]
 expect_success ring_box_at_minimum {ring $kit [fresh_name] substrate [guapo::microns $space] 2.0}
 expect_error ring_box_below_minimum {*smaller than*minimum*} {ring $kit [fresh_name] substrate [guapo::microns [expr {$space - 1}]] 2.0}
 expect_error ring_height_below_minimum {*smaller than*minimum*} {ring $kit [fresh_name] nwell 2.0 [guapo::microns [expr {$space - 1}]]}
 expect_error ring_unknown_kind {*must be substrate, nwell or deep*} {ring $kit [fresh_name] pwell 2.0 2.0}
 expect_error ring_box_not_a_number {*must be a number*} {ring $kit [fresh_name] substrate 2.0 tall}
+expect_error ring_box_off_grid {*not on the*grid*} {ring $kit [fresh_name] substrate 2.0012 2.0}
 if {[guapo::fact deep_nwell]} {
-    set deep [guapo::rule nwell_space]
+    set deep [lindex [ring_smallest deep] 0]
     expect_success deep_ring_box_at_minimum {ring $kit [fresh_name] deep [guapo::microns $deep] [guapo::microns $deep]}
     expect_error deep_ring_box_below_minimum {*smaller than*minimum*} {ring $kit [fresh_name] deep [guapo::microns [expr {$deep - 1}]] 3.0}
 } else {
     expect_error deep_ring_refused {*has no deep n-well*} {ring $kit [fresh_name] deep 4.0 4.0}
 }
+
+# RING DRC
+# Magic's rules at the smallest boxes of each kind, on a narrow box and on
+# a box whose corner cuts once came too close.
+set lowest [guapo::microns $space]
+set cases [list ring_drc_lowest substrate $lowest $lowest ring_drc_lowest_nwell nwell $lowest $lowest \
+    ring_drc_narrow substrate 2.0 $lowest ring_drc_corners nwell 6.245 4.4]
+if {[guapo::fact deep_nwell]} {
+    lappend cases ring_drc_lowest_deep deep [guapo::microns $deep] [guapo::microns $deep]
+}
+foreach {case kind w h} $cases {
+    set name [fresh_name]
+    if {[catch {ring $kit $name $kind $w $h} message]} {
+        record $case 0 "($message)"
+        continue
+    }
+    magic::load $name -silent
+    magic::select top cell
+    magic::drc check
+    magic::drc catchup
+    expect_equal $case 0 [magic::drc list count total]
+}
+
 set name [fresh_name]
 ring $kit $name substrate 2.0 2.0
 expect_equal ring_netlist_ports ".subckt $name VSS" [lindex [split [read [set file [open [file join $work $name.spice]]]] \n] 0]

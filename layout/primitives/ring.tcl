@@ -1,5 +1,19 @@
 source [file join [file dirname [info script]] common.tcl]
 
+# Smallest box side of a ring kind in grid units, and its reason. Below
+# the kit's ring_box_min the area inside the ring breaks hole and implant
+# rules that the ring does not draw around.
+proc ring_smallest {kind} {
+    set role [expr {$kind eq "deep" ? "nwell_space" : "diff_space"}]
+    set smallest [guapo::rule $role]
+    set reason [guapo::rulename $role]
+    set inside [guapo::grid_units [guapo::fact ring_box_min]]
+    if {$inside > $smallest} {
+        return [list $inside "area inside the ring"]
+    }
+    return [list $smallest $reason]
+}
+
 # Closed tap ring around the box (0, 0) to (W, H), with its inner edge on
 # the box edge. KIND is substrate (p+ tap to VSS), nwell (n+ tap in an
 # n-well that covers the box, to VDD) or deep (a deep n-well under the box,
@@ -19,14 +33,9 @@ proc ring {kit name kind w h args} {
     guapo::check_number H $h
     set width [guapo::grid_units $w]
     set height [guapo::grid_units $h]
-    set smallest [guapo::rule diff_space]
-    set rulename [guapo::rulename diff_space]
-    if {$kind eq "deep"} {
-        set smallest [guapo::rule nwell_space]
-        set rulename [guapo::rulename nwell_space]
-    }
+    lassign [ring_smallest $kind] smallest reason
     if {$width < $smallest || $height < $smallest} {
-        error "ring box $w x $h um is smaller than the $kind ring's minimum of [guapo::microns $smallest] um ($rulename)"
+        error "ring box $w x $h um is smaller than the $kind ring's minimum of [guapo::microns $smallest] um ($reason)"
     }
 
     # RULES
@@ -37,6 +46,12 @@ proc ring {kit name kind w h args} {
     set tap [expr {max($cont + 2 * $tap_encl, [guapo::rule diff_width])}]
     set m1_encl [guapo::rule m1_encl_cont]
     set m1 [expr {max($cont + 2 * $m1_encl, [guapo::rule m1_width])}]
+
+    # largest cut spacing on the contact rows
+    set cut_space $cont_space
+    if {[guapo::has_layer local]} {
+        set cut_space [expr {max($cut_space, [guapo::rule local_via_space])}]
+    }
 
     if {$kind eq "substrate"} {
         set net VSS
@@ -75,16 +90,23 @@ proc ring {kit name kind w h args} {
     }
 
     # CONTACTS AND METAL
-    # Horizontal sides carry the contact rows into the corners; the
-    # vertical rows stop a contact space short of them.
+    # The top and bottom rows run into the corners. The side rows stop the
+    # largest cut spacing short of them, because Magic centres the cuts in
+    # each row and may put a side row's last cut at its very end. Side rows
+    # too short for a cut are left out.
     set offset [expr {($tap - $cont) / 2}]
     set metal_offset [expr {($tap - $m1) / 2}]
     set end [expr {max($tap_encl_end, $metal_offset + [guapo::rule m1_encl_cont_end])}]
     set bottom [list [expr {$x0 + $end}] [expr {$y0 + $offset}] [expr {$x1 - $end}] [expr {$y0 + $offset + $cont}]]
     set top [list [expr {$x0 + $end}] [expr {$y1 - $offset - $cont}] [expr {$x1 - $end}] [expr {$y1 - $offset}]]
-    set left [list [expr {$x0 + $offset}] [expr {[lindex $bottom 3] + $cont_space}] [expr {$x0 + $offset + $cont}] [expr {[lindex $top 1] - $cont_space}]]
-    set right [list [expr {$x1 - $offset - $cont}] [lindex $left 1] [expr {$x1 - $offset}] [lindex $left 3]]
-    foreach row [list $bottom $top $left $right] {
+    set rows [list $bottom $top]
+    set side_y0 [expr {[lindex $bottom 3] + $cut_space}]
+    set side_y1 [expr {[lindex $top 1] - $cut_space}]
+    if {$side_y1 - $side_y0 >= $cont} {
+        lappend rows [list [expr {$x0 + $offset}] $side_y0 [expr {$x0 + $offset + $cont}] $side_y1]
+        lappend rows [list [expr {$x1 - $offset - $cont}] $side_y0 [expr {$x1 - $offset}] $side_y1]
+    }
+    foreach row $rows {
         guapo::paint $contact {*}$row
         if {[guapo::has_layer local]} {
             guapo::paint local_via {*}$row
