@@ -119,16 +119,23 @@ signoff: layout
 	done
 
 # OWN TESTS
+# Every suite's results file is deleted before its run, so a suite that
+# stops early leaves none and the summary fails it. Magic returns 0 after
+# a script error, so only its results file tells. Pytest exits 1 when a
+# case fails, listed misses included, and the summary judges those.
 own-tests: layout tables benches
 	@for kit in $(KITS); do \
+		rm -f build/tests/$$kit/results.txt build/tests/$${kit}_bench/results.txt; \
 		stage=tests_$$kit; \
 		$(TIME) sh -c "$(MAGIC) -rcfile kits/$$kit.magicrc tests/primitives.tcl > build/logs/tests_$$kit.txt 2>&1" || exit 1; \
 		stage=bench_tests_$$kit; \
 		$(TIME) sh -c "tclsh tests/pair_bench.tcl $$kit > build/logs/bench_tests_$$kit.txt 2>&1" || exit 1; \
 	done
+	@rm -f build/tests/settle/results.txt
 	@stage=settle_tests; $(TIME) sh -c 'tclsh tests/settle.tcl > build/logs/settle_tests.txt 2>&1'
 	@rm -f build/tests/python/results.txt
-	@stage=python_tests; $(TIME) sh -c '$(PYTHON) -m pytest -q -p no:cacheprovider tests > build/logs/python_tests.txt 2>&1' || true
+	@stage=python_tests; $(TIME) sh -c '$(PYTHON) -m pytest -q -p no:cacheprovider tests > build/logs/python_tests.txt 2>&1' \
+		|| { status=$$?; test $$status -eq 1 || { tail -n 30 build/logs/python_tests.txt; echo "pytest exited $$status"; exit 1; }; }
 	@tclsh tests/summary.tcl $(KITS:%=build/tests/%/results.txt) $(KITS:%=build/tests/%_bench/results.txt) build/tests/settle/results.txt build/tests/python/results.txt
 
 test: own-tests

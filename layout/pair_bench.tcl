@@ -6,8 +6,11 @@ proc pair_bench_write {path pairs} {
         error "pair bench needs name, type and common net for each pair, got '$pairs'"
     }
     foreach {name type common} $pairs {
-        if {$type ni {nmos pmos} || $common ni {S D}} {
-            error "pair $name: type must be nmos or pmos and common S or D, got '$type' and '$common'"
+        if {$type ni {nmos pmos}} {
+            error "pair $name: type must be nmos or pmos, got '$type'"
+        }
+        if {$common ni {S D}} {
+            error "pair $name: common net must be S or D, got '$common'"
         }
     }
     set deck [open $path w]

@@ -33,6 +33,22 @@ def sizes(kit):
     return values
 
 
+def carrier_bias(sizes_text):
+    """IBIAS of the carrier, from the option --ibias-carrier of the sizing
+    command that the first line of sizes.tcl records."""
+    first = sizes_text.splitlines()[0] if sizes_text else ""
+    match = re.search(r"--ibias-carrier[ =](\S+)", first)
+    if not match:
+        raise CharacterizationError("the sizing command in sizes.tcl has no --ibias-carrier")
+    try:
+        value = float(match.group(1))
+    except ValueError as error:
+        raise CharacterizationError(f"--ibias-carrier {match.group(1)} is not a number") from error
+    if not (math.isfinite(value) and value > 0):
+        raise CharacterizationError(f"--ibias-carrier {match.group(1)} is not a positive current")
+    return value
+
+
 def widen_cross(lines, factor):
     """The cross-coupled loads M2 and M5 of the delay cell, FACTOR times wider."""
     result, inside, changed = [], False, 0
@@ -105,7 +121,13 @@ def run(kit, process, temperature, ibias, layout_ff, folder, cross=1.0, dead_ok=
     (folder / "run.txt").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CharacterizationError(f"ngspice failed in {folder}, see run.txt")
-    figures = parse(result.stdout)
+    return settled(parse(result.stdout), dead_ok, folder)
+
+
+def settled(figures, dead_ok, folder):
+    """FIGURES of a settled run. An unsettled run is refused unless DEAD_OK."""
+    if figures["settled"] not in (0, 1):
+        raise CharacterizationError(f"settled = {figures['settled']:g} in {folder} is neither 0 nor 1")
     if figures["settled"] != 1 and not dead_ok:
         raise CharacterizationError(f"the ring did not settle in {folder}")
     return figures

@@ -146,6 +146,9 @@ class Corner:
 
     def vgs_for(self, table, length, density, vds=None):
         """VGS at which ID/W equals DENSITY; VDS = VGS when vds is None."""
+        if not isinstance(density, (int, float)) or not density > 0 or not math.isfinite(density):
+            raise SizingError(f"current density must be a positive number, got {density!r}")
+        table._check_inside(length, vds)
         vgs = table.vgs[1:]
         drains = vgs if vds is None else np.full(len(vgs), vds)
         points = np.column_stack([np.full(len(vgs), length), drains, vgs])
@@ -487,6 +490,12 @@ def replica_devices(design, load_density, width_min):
 
 # BOUNDS
 
+def check_transit_frequency(ft):
+    if not ft >= 5 * F_TARGET:
+        raise SizingError(f"fT is {ft / 1e9:.2f} GHz, under 5 fosc")
+    return ft
+
+
 def check_swing(tail, frequency, ctot):
     bound = 4 * tail / (math.pi ** 2 * frequency * ctot)
     if bound < SWING:
@@ -524,12 +533,15 @@ def check_startup(ctot, g, where):
 
 
 def check_headroom(point, where):
-    if point.tail_ratio < 1:
+    if not point.tail_ratio >= 1:
         raise SizingError(f"headroom: the tail node at {point.vtail:.3f} V is below the tail's "
                           f"2 ID / gm of {point.vtail / point.tail_ratio:.3f} V at {where}")
 
 
 def check_range(ibias_min, ibias_max):
+    if not 0 < ibias_min <= ibias_max:
+        raise SizingError(f"bias range: IBIAS_min {ibias_min:g} A and IBIAS_max {ibias_max:g} A are not "
+                          "positive and in order")
     if ibias_max / ibias_min > 2.5:
         raise SizingError(f"bias range: {ibias_max / ibias_min:.2f}:1 exceeds 2.5:1")
 
@@ -596,9 +608,7 @@ def size(kit_name, options):
     gmids = [settings["pair_gmid"]] if settings.get("pair_gmid") else np.arange(THESIS_PAIR_GMID, 7.5, -1.0)
     for gmid in gmids:
         try:
-            ft = typical.nmos.at_gmid("ft", gmid, design.pair_l, design.vdd / 3)
-            if ft < 5 * F_TARGET:
-                raise SizingError(f"fT is {ft / 1e9:.2f} GHz, under 5 fosc")
+            check_transit_frequency(typical.nmos.at_gmid("ft", gmid, design.pair_l, design.vdd / 3))
             tail = 14e-6
             for _ in range(3):
                 fingers = pair_for_gmid(typical, design, gmid, tail)
@@ -614,16 +624,8 @@ def size(kit_name, options):
         raise SizingError("no pair gm/ID reaches 403.5 MHz\n  " + "\n  ".join(log))
 
     # STEP 2: the candidate with the least tail current that meets every bound
-    first_failure = None
-    for tail_nom, pair_gmid, design in sorted(candidates, key=lambda candidate: candidate[0]):
-        try:
-            checked = check_design(design, tail_nom, typical, corners, settings, kit)
-            break
-        except (SizingError, TableError) as error:
-            log.append(f"pair gm/ID {pair_gmid:.0f} rejected: {error}")
-            first_failure = first_failure or error
-    else:
-        raise SizingError(f"{first_failure}\n  " + "\n  ".join(log))
+    checked, pair_gmid = least_tail(
+        candidates, lambda design, tail_nom: check_design(design, tail_nom, typical, corners, settings, kit), log)
     checked.update(kit=kit_name, settings=settings, pair_gmid=pair_gmid, log=log)
     design = checked["design"]
     tail_nom = checked["ibias"][1] * design.ratio_n
@@ -639,6 +641,21 @@ def size(kit_name, options):
     except SizingError as error:
         checked["fault_note"] = f"no prediction, {error}"
     return checked
+
+
+def least_tail(candidates, accept, log):
+    """CANDIDATES are (tail, pair gm/ID, design). Tries them from the least
+    tail current up and returns what ACCEPT(design, tail) gives for the
+    first it does not reject, with that gm/ID. Each rejection goes to LOG,
+    and when all are rejected the first rejection is raised."""
+    first_failure = None
+    for tail_nom, pair_gmid, design in sorted(candidates, key=lambda candidate: candidate[0]):
+        try:
+            return accept(design, tail_nom), pair_gmid
+        except (SizingError, TableError) as error:
+            log.append(f"pair gm/ID {pair_gmid:.0f} rejected: {error}")
+            first_failure = first_failure or error
+    raise SizingError(f"{first_failure}\n  " + "\n  ".join(log))
 
 
 def check_design(design, tail_nom, typical, corners, settings, kit):
@@ -677,11 +694,13 @@ def check_design(design, tail_nom, typical, corners, settings, kit):
     # from the corner spread, 10 % beyond the predicted ends, unless given
     # from a characterisation run
     ends = {}
-    if not (settings.get("ibias_min") and settings.get("ibias_max")):
+    ibias_min, ibias_max = settings.get("ibias_min"), settings.get("ibias_max")
+    if not (ibias_min and ibias_max):
         for key, corner in corners.items():
             ends[key] = (tail_for_frequency(corner, design, F_LOW), tail_for_frequency(corner, design, F_HIGH))
-    ibias_min = settings.get("ibias_min") or 0.9 * min(low for low, _ in ends.values()) / design.ratio_n
-    ibias_max = settings.get("ibias_max") or 1.1 * max(high for _, high in ends.values()) / design.ratio_n
+        spread_min, spread_max = bias_ends(ends, design.ratio_n)
+        ibias_min = ibias_min or spread_min
+        ibias_max = ibias_max or spread_max
     ibias_nom = settings.get("ibias_nom") or tail_nom / design.ratio_n
     check_range(ibias_min, ibias_max)
 
@@ -731,12 +750,26 @@ def check_design(design, tail_nom, typical, corners, settings, kit):
         point = operating_point(corner, design, tail)
         carrier[key] = (tail / design.ratio_n, supply_power(design.vdd, tail / design.ratio_n, design.ratio_n,
                                                             point.mirror_ratio))
-    power = check_power(max(value[1] for value in carrier.values()), settings["power_limit"])
+    power = check_power(carrier_power(carrier), settings["power_limit"])
 
     return dict(design=design, swing_bound=swing_bound, power=power, carrier=carrier,
                 ibias=(ibias_min, ibias_nom, ibias_max), ends=ends, checks=checks, tail_gmid=tail_gmid,
                 switch=switch, injection=injection, replica=(replica_current, replica_w, copies),
                 point=operating_point(typical, design, ibias_nom * design.ratio_n), tail_nom=ibias_nom * design.ratio_n)
+
+
+def bias_ends(ends, ratio_n):
+    """IBIAS 10 % below the least tail current for F_LOW and 10 % above the
+    greatest for F_HIGH. ENDS maps a corner to those two tail currents."""
+    ibias_min = 0.9 * min(low for low, _ in ends.values()) / ratio_n
+    ibias_max = 1.1 * max(high for _, high in ends.values()) / ratio_n
+    return ibias_min, ibias_max
+
+
+def carrier_power(carrier):
+    """The greater supply power of the carrier corners. CARRIER maps a
+    corner to its IBIAS and power."""
+    return max(value[1] for value in carrier.values())
 
 
 def corner_name(key):

@@ -20,6 +20,21 @@ def corner(key):
     return f"{key[0]} {key[1]} C"
 
 
+def worst_startup(checks):
+    """The longest start-up time constant Ctot / abs(G) of CHECKS, which maps
+    a corner to its predictions at both ends and that time constant."""
+    return max(tau for _, _, tau in checks.values())
+
+
+def proof_state(kit, pending=ROOT / "signoff" / "pending"):
+    """Whether the 20 % proof of KIT is met, read from its row in PENDING."""
+    key = f"sizing:proof_{kit}"
+    for line in pending.read_text().splitlines():
+        if line.split(maxsplit=1)[:1] == [key]:
+            return f"The proof misses on {TITLES[kit]} at present, and the test is a listed miss ({key} in signoff/pending)."
+    return f"The proof is met on {TITLES[kit]}."
+
+
 def write_report(result, command):
     design, point = result["design"], result["point"]
     schematic, layout = result["schematic"], result["layout"]
@@ -141,7 +156,7 @@ def write_report(result, command):
 
     # BOUNDS
     lines += ["Bounds and margins", "------------------", ""]
-    tau_worst = max(result["checks"].values(), key=lambda check: check[2])
+    tau_worst = worst_startup(result["checks"])
     carrier_note = ("IBIAS from the characterisation run, option --ibias-carrier"
                     if settings.get("ibias_carrier") else "IBIAS predicted at tt 25 C and tt 45 C, the larger")
     lines += table(
@@ -151,7 +166,7 @@ def write_report(result, command):
           f"at most {POWER_TARGET * settings['power_limit'] * 1e6:.0f} uW ({POWER_TARGET:.0%} of "
           f"{settings['power_limit'] * 1e6:.0f} uW)"],
          ["G/gm3 at tt 27 C", f"{point.g / point.gm3:.3f}", "negative and above -1"],
-         ["start-up Ctot / abs(G), worst corner at IBIAS_min", f"{tau_worst[2] * 1e9:.2f} ns", "at most 60 ns"]])
+         ["start-up Ctot / abs(G), worst corner at IBIAS_min", f"{tau_worst * 1e9:.2f} ns", "at most 60 ns"]])
     lines += ["Checks at both ends of the range:", ""]
     rows = []
     for key, (low, high, tau) in result["checks"].items():
@@ -175,8 +190,8 @@ def write_report(result, command):
         "frequency of that fault comes from a schematic run in the characterisation report.",
         "",
         f"The simulated frequency and swing of the same cases are in the characterisation report "
-        f"(doc/characterization_{kit}.rst), and tests/test_sizing.py holds the schematic prediction of "
-        "the frequency within 20 % of the run (the 20 % proof).",
+        f"(doc/characterization_{kit}.rst). tests/test_sizing.py compares the schematic prediction of "
+        f"the frequency with the schematic run and needs it within 20 % (the 20 % proof). {proof_state(kit)}",
         "",
     ]
 

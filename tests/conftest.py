@@ -1,17 +1,74 @@
+import concurrent.futures
 import pathlib
+import shutil
+import sys
+
+import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build" / "tests" / "python" / "results.txt"
+sys.path.insert(0, str(ROOT))
 _lines = []
 
 
+def _name(nodeid):
+    return nodeid.replace(" ", "_") or "session"
+
+
+# A file that fails to import, and a skip at any phase, are failures. No
+# check of ours may be skipped.
+def pytest_collectreport(report):
+    if report.failed:
+        _lines.append(f"fail python/collect/{_name(report.nodeid)}")
+
+
 def pytest_runtest_logreport(report):
-    if report.when == "call" or report.outcome == "failed":
-        verdict = "pass" if report.outcome == "passed" else "fail"
-        name = report.nodeid.replace(" ", "_")
-        _lines.append(f"{verdict} python/{name}")
+    if report.skipped:
+        _lines.append(f"fail python/{_name(report.nodeid)} (skipped in {report.when})")
+    elif report.when == "call" or report.failed:
+        verdict = "pass" if report.passed else "fail"
+        _lines.append(f"{verdict} python/{_name(report.nodeid)}")
 
 
+# The summary fails on any exit status but 0, or 1 with a failed case.
 def pytest_sessionfinish(session, exitstatus):
     RESULTS.parent.mkdir(parents=True, exist_ok=True)
-    RESULTS.write_text("\n".join(_lines + ["done"]) + "\n")
+    RESULTS.write_text("\n".join(_lines + [f"exit {int(exitstatus)}", "done"]) + "\n")
+
+
+# BENCH RUNS
+# A run of the proof bench takes one to two minutes. The four that the
+# tests read start together with the session, one ngspice thread each, and
+# run beside the other tests. A failed run raises in the test that reads it.
+# The carrier run carries 15 fF per output, as the characterisation's
+# carrier row does.
+def proof(kit, folder):
+    from sizing import characterize
+
+    return characterize.run(kit, "tt", 27, None, None, folder)
+
+
+def carrier(kit, folder):
+    from sizing import characterize
+
+    ibias = characterize.carrier_bias((ROOT / "design" / kit / "sizes.tcl").read_text())
+    return characterize.run(kit, *characterize.CARRIER, ibias, 15.0, folder)
+
+
+def bench_jobs():
+    jobs = {}
+    for kit in ("sky130", "sg13g2"):
+        for name, function in (("proof", proof), ("carrier", carrier)):
+            folder = ROOT / "build" / "tests" / "python" / f"{name}_{kit}"
+            shutil.rmtree(folder, ignore_errors=True)
+            jobs[name, kit] = (function, kit, folder)
+    return jobs
+
+
+@pytest.fixture(scope="session", autouse=True)
+def bench_runs():
+    jobs = bench_jobs()
+    pool = concurrent.futures.ThreadPoolExecutor(len(jobs))
+    futures = {key: pool.submit(function, *arguments) for key, (function, *arguments) in jobs.items()}
+    yield lambda key: futures[key].result()
+    pool.shutdown(wait=False, cancel_futures=True)

@@ -39,8 +39,17 @@ proc run_spice {folder text} {
     close $deck
     set here [pwd]
     cd $folder
-    catch {exec ngspice -b deck.spice 2>@1} output
+    set failed [catch {exec ngspice -b deck.spice 2>@1} output options]
     cd $here
+
+    # exit status and output of the last run
+    global spice_status spice_output
+    set spice_status 0
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set spice_status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "[lindex $code 0]"}]
+    }
+    set spice_output $output
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$} [string trim $line] -> name value]} {
@@ -156,10 +165,14 @@ foreach {type common} {nmos S pmos D} {
 }
 
 # GARBLED AND MISSING INPUT
-expect_error bench_unknown_type {*type must be nmos or pmos*} {pair_bench_write [file join $work garbled.spice] {cell cmos S}}
+expect_error bench_unknown_type {*type must be nmos or pmos, got 'cmos'*} {pair_bench_write [file join $work garbled.spice] {cell cmos S}}
+expect_error bench_unknown_common {*common net must be S or D, got 'G'*} {pair_bench_write [file join $work garbled.spice] {cell nmos G}}
 expect_error bench_short_list {*name, type and common net*} {pair_bench_write [file join $work garbled.spice] {cell nmos}}
 expect_error bench_empty_list {*name, type and common net*} {pair_bench_write [file join $work garbled.spice] {}}
 set figures [run_bench missing_netlist {pair_absent nmos S} {}]
 expect_equal missing_netlist_prints_no_figure {} [figure $figures cgg_mismatch_pct]
+expect_equal missing_netlist_run_fails 1 $spice_status
+record missing_netlist_names_the_cell [string match -nocase "*unknown subckt*pair_absent*" $spice_output] \
+    "(ngspice did not report pair_absent as unknown)"
 
 harness_close

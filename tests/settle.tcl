@@ -37,6 +37,34 @@ proc run_case {name} {
     return [parse_figures $output]
 }
 
+# A case with a missing input must end ngspice with an error that names
+# the input, and print no figure.
+proc expect_refused {name message} {
+    global cases work
+    set folder [file join $work $name]
+    file mkdir $folder
+    file copy -force [file join $cases $name.spice] [file join $folder deck.spice]
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1"
+    close $init
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.spice 2>@1} output options]
+    cd $here
+    set log [open [file join $folder run.log] w]
+    puts $log $output
+    close $log
+
+    set status none
+    if {$failed && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    record ${name}_exit_status [expr {$status == 1}] "(exit status $status)"
+    record ${name}_names_input [string match "*error: $message*" $output] "(no error line '$message')"
+    record ${name}_prints_no_figure [expr {[parse_figures $output] eq {}}] "(printed [parse_figures $output])"
+}
+
 proc parse_figures {output} {
     set figures {}
     foreach line [split $output \n] {
@@ -151,6 +179,11 @@ record before_end_in_bound [expr {[string is double -strict [value $figures befo
     "(got '[value $figures before_end]')"
 expect_value $figures after_ok 1 0
 expect_relative $figures after_hz 410e6 1e-4
+
+# MISSING INPUTS
+expect_refused no_start "settle_start is not set"
+expect_refused bad_start "settle_start is not a time: soon"
+expect_refused no_node "settle cannot read the output difference"
 
 # GARBLED AND MISSING VALUES
 set garbled [parse_figures "a = 4.0350x08\nb = nan\nc = 1.0\nc = 1.0\nd = -inf\ne = \nf = 2.5e-3"]

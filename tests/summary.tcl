@@ -28,7 +28,13 @@ foreach suite $argv {
         puts "fail $suite (the suite stopped before its end)"
         incr failed
     }
+    set suite_failures 0
+    set status ""
     foreach line [lrange $lines 0 end-1] {
+        if {[regexp {^exit ([0-9]+)$} $line -> code] && $status eq ""} {
+            set status $code
+            continue
+        }
         if {![regexp {^(pass|fail) (\S+)} $line -> verdict name]} {
             puts "fail $suite (unread line: $line)"
             incr failed
@@ -37,11 +43,21 @@ foreach suite $argv {
         puts $line
         if {$verdict eq "pass"} {
             incr passed
-        } elseif {$name in $misses} {
+            continue
+        }
+        incr suite_failures
+        if {$name in $misses} {
             incr missed
         } else {
             incr failed
         }
+    }
+
+    # exit status of a suite that records one
+    # Status 1 stands only for failed cases, listed misses among them.
+    if {$status ne "" && !($status == 0 && $suite_failures == 0) && !($status == 1 && $suite_failures > 0)} {
+        puts "fail $suite (exit status $status with $suite_failures failed cases)"
+        incr failed
     }
 }
 if {$missed} {

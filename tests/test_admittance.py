@@ -192,11 +192,32 @@ def model_point(kit):
 
 
 # SIMULATED AGAINST MODELLED
+# The run is its own case, so a run that fails is never hidden behind the
+# listed miss of the comparison.
+@pytest.fixture(scope="module")
+def admittance(tmp_path_factory):
+    runs = {}
+
+    def run(kit):
+        if kit not in runs:
+            runs[kit] = measure(kit, tmp_path_factory.mktemp(f"admittance_{kit}"))
+        return runs[kit]
+
+    return run
+
 
 @pytest.mark.parametrize("kit", KITS)
-def test_node_admittance_against_model(kit, tmp_path):
+def test_node_admittance_run(kit, admittance):
+    measured = admittance(kit)
+    c = measured["admittance"][FREQUENCIES[0]][1]
+    c_high = measured["admittance"][FREQUENCIES[1]][1]
+    assert abs(c_high - c) <= C_SPREAD * c
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_node_admittance_against_model(kit, admittance):
     point = model_point(kit)
-    measured = measure(kit, tmp_path)
+    measured = admittance(kit)
     g, c = measured["admittance"][FREQUENCIES[0]]
     c_high = measured["admittance"][FREQUENCIES[1]][1]
 
@@ -218,7 +239,6 @@ def test_node_admittance_against_model(kit, tmp_path):
     print(f"{kit}: " + ", ".join(f"{name} {value * 1e15:.2f} fF" for name, value in point.capacitances.items()))
     print(f"{kit}: " + ", ".join(f"{name} {value * 1e6:.2f} uS" for name, value in g_terms.items()))
 
-    assert abs(c_high - c) <= C_SPREAD * c
     misses = []
     if not abs(c - point.ctot) <= c_tolerance:
         misses.append(f"C {c * 1e15:.2f} fF simulated against {point.ctot * 1e15:.2f} fF modelled, "

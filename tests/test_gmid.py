@@ -18,11 +18,14 @@ POINTS = [
     ("sg13g2", "nmos", 0.39, 0.455, 0.625),
     ("sg13g2", "pmos", 0.39, 0.555, 0.625),
 ]
+DIRECT = ("drain_current", "transconductance", "gate_capacitance",
+          "output_conductance", "drain_capacitance", "gate_drain_capacitance")
 
 
 def direct_point(kit_name, device, length, vgs, vds, folder):
     """ID, gm and Cgg of one device from its own operating point and a
-    1 MHz AC run, with the kit's full model library."""
+    1 MHz AC run, with the kit's full model library. A second AC run with
+    the drive on the drain gives gds, Cdd and Cgd."""
     kit = Kit(kit_name)
     sign = 1 if device == "nmos" else -1
     library = kit.pdk_path(kit.fact("models"))
@@ -43,6 +46,15 @@ def direct_point(kit_name, device, length, vgs, vds, folder):
         "let cgg = -imag(i(Vg)) / (2 * pi * 1e6)",
         'echo "transconductance = $&gm"',
         'echo "gate_capacitance = $&cgg"',
+        "alter Vg ac = 0",
+        "alter Vd ac = 1",
+        "ac lin 1 1e6 1e6",
+        "let gds = -real(i(Vd))",
+        "let cdd = -imag(i(Vd)) / (2 * pi * 1e6)",
+        "let cgd = imag(i(Vg)) / (2 * pi * 1e6)",
+        'echo "output_conductance = $&gds"',
+        'echo "drain_capacitance = $&cdd"',
+        'echo "gate_drain_capacitance = $&cgd"',
         ".endc",
         ".end",
     ]
@@ -55,7 +67,7 @@ def direct_point(kit_name, device, length, vgs, vds, folder):
         words = line.split()
         if len(words) == 3 and words[1] == "=":
             values[words[0]] = float(words[2])
-    assert {"drain_current", "transconductance", "gate_capacitance"} <= set(values), result.stdout[-2000:]
+    assert set(DIRECT) <= set(values), result.stdout[-2000:]
     return values
 
 
@@ -71,6 +83,32 @@ def test_lookup_against_direct_point(kit_name, device, length, vgs, vds, tmp_pat
     }
     for quantity, value in expected.items():
         looked_up = table.value(quantity, length, vds, vgs)
+        print(f"{kit_name} {device} {quantity}: table {looked_up:.4e}, direct {value:.4e}, "
+              f"{(looked_up - value) / value:+.2%}")
+        assert looked_up == pytest.approx(value, rel=0.02), quantity
+
+
+@pytest.mark.parametrize("kit_name,device,length,vgs,vds", POINTS)
+def test_drain_terms_against_direct_point(kit_name, device, length, vgs, vds, tmp_path):
+    table = Table.load(kit_name, device, "tt", 27)
+    direct = direct_point(kit_name, device, length, vgs, vds, tmp_path)
+
+    # each lies ten tolerances or more below its likely mix-up
+    for quantity, other in (("cgd", "cgs"), ("cdd", "cgg"), ("cgd", "cdd")):
+        assert table.value(other, length, vds, vgs) > 1.2 * table.value(quantity, length, vds, vgs)
+
+    # a capacitance or conductance read with the wrong sense is negative
+    assert min(direct[name] for name in DIRECT[3:]) > 0
+
+    expected = {
+        "gds": direct["output_conductance"],
+        "cdd": direct["drain_capacitance"],
+        "cgd": direct["gate_drain_capacitance"],
+    }
+    for quantity, value in expected.items():
+        looked_up = table.value(quantity, length, vds, vgs)
+        print(f"{kit_name} {device} {quantity}: table {looked_up:.4e}, direct {value:.4e}, "
+              f"{(looked_up - value) / value:+.2%}")
         assert looked_up == pytest.approx(value, rel=0.02), quantity
 
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import gmid.lookup as lookup  # noqa: E402
 from gmid.kit import ROOT, KitError  # noqa: E402
 from gmid.lookup import TableError  # noqa: E402
-from sizing import characterize, maneatis  # noqa: E402
+from sizing import characterize, maneatis, report  # noqa: E402
 from sizing.maneatis import Corner, Design, SizingError  # noqa: E402
 
 
@@ -34,9 +34,14 @@ def design_of(kit, layout_ff=15.0):
 # THE 20 % PROOF
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_schematic_prediction_within_20_percent(kit, tmp_path):
+def test_schematic_proof_run_settles(kit, bench_runs):
+    assert bench_runs(("proof", kit))["settled"] == 1
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_schematic_prediction_within_20_percent(kit, bench_runs):
     predicted = float(sizes(kit)["predicted_f_schematic"]) / 1e6
-    measured = characterize.run(kit, "tt", 27, None, None, tmp_path)
+    measured = bench_runs(("proof", kit))
     print(f"{kit}: predicted {predicted:.1f} MHz, simulated {measured['f_mhz']:.1f} MHz, "
           f"{measured['swing_mvpp']:.0f} mVpp, {measured['power_uw']:.1f} uW")
     assert measured["settled"] == 1
@@ -320,6 +325,26 @@ def test_characterization_refuses_a_missing_figure():
         characterize.parse(GOOD_RUN.replace("settled = 1", ""))
 
 
+@pytest.mark.parametrize("dead_ok", [False, True])
+def test_characterization_refuses_an_unsettled_run(dead_ok):
+    figures = characterize.parse(GOOD_RUN.replace("settled = 1", "settled = 0"))
+    if dead_ok:
+        assert characterize.settled(figures, True, "run")["settled"] == 0
+    else:
+        with pytest.raises(characterize.CharacterizationError, match="did not settle"):
+            characterize.settled(figures, False, "run")
+
+
+def test_characterization_refuses_an_undecided_settle():
+    figures = characterize.parse(GOOD_RUN.replace("settled = 1", "settled = 0.5"))
+    with pytest.raises(characterize.CharacterizationError, match="neither 0 nor 1"):
+        characterize.settled(figures, True, "run")
+
+
+def test_characterization_takes_a_settled_run():
+    assert characterize.settled(characterize.parse(GOOD_RUN), False, "run")["f_mhz"] == 1
+
+
 def test_widened_cross_loads():
     lines = [".subckt delay_cell VDD", "XM2 a b c d pfet W=1.94 L=0.2", "XM5 a b c d pfet W=1.94 L=0.2",
              "XM1 a a c d pfet W=1 L=0.2", ".ends"]
@@ -327,3 +352,20 @@ def test_widened_cross_loads():
     assert widened[1].split()[6] == "W=3.88" and widened[3] == lines[3]
     with pytest.raises(characterize.CharacterizationError, match="found 1 cross-coupled"):
         characterize.widen_cross(lines[:2] + lines[3:], 2.0)
+
+
+@pytest.mark.parametrize("listed", [True, False])
+def test_report_states_the_proof_from_pending(listed, tmp_path):
+    pending = tmp_path / "pending"
+    rows = ["sizing:proof_sg13g2  misses", "sizing:node_model  misses"]
+    if listed:
+        rows.append("sizing:proof_sky130  misses")
+    pending.write_text("\n".join(rows) + "\n")
+    state = report.proof_state("sky130", pending)
+    assert ("misses" in state) == listed
+    assert ("is met" in state) != listed
+
+
+def test_report_needs_the_pending_list(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        report.proof_state("sky130", tmp_path / "absent")

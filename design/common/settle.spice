@@ -3,12 +3,30 @@
 * circuit. Any other title would load it as a new, empty circuit.
 
 * INPUTS
+* A missing or unreadable input ends the run with exit status 1. Left to
+* run on, it would read as a dead ring.
+if $?settle_start eq 0
+  echo "error: settle_start is not set"
+  quit 1
+end
+let settle_t0 = -1
+let settle_t0 = $settle_start
+if settle_t0 lt 0
+  echo "error: settle_start is not a time: $settle_start"
+  quit 1
+end
+
+let settle_d = 0
 if $?settle_plus
   let settle_d = $settle_plus - $settle_minus
 else
   let settle_d = v(ip) - v(in)
 end
-let settle_t0 = $settle_start
+if length(settle_d) ne length(time)
+  echo "error: settle cannot read the output difference"
+  quit 1
+end
+
 if $?settle_stop
   let settle_t1 = $settle_stop
 else
