@@ -1,16 +1,19 @@
 Design review
 =============
 
-The plan for the GUAPO quadrature ring VCO ("GUAPO architecture") was reviewed
-before design work by reviewers who had no part in it and who were given only the
-requirements and the plan. They looked for failures in ordinary operation, in
-limits and mode changes, and in budgets. The cases were worked by hand, with
-short ngspice runs on stand-in rings for ordinary operation. Each finding was
-checked before the plan changed. The swing bound was checked by derivation, and
-the NMOS pass device by an ngspice operating point (0.11 uA through a 1/0.15 um
-nfet at VGS 0.75 V and VSB 1.05 V on SKY130). The others were checked by
-reasoning through the plan. No requirement was eased, and the plan was changed
-to carry every fix below.
+The plan for the GUAPO quadrature ring VCO ("GUAPO architecture") was read
+three times against the requirements alone, before design work, each reading
+looking for one kind of failure: ordinary operation, limits and mode changes,
+and budgets. The cases were worked on paper, and the first reading also ran
+short ngspice jobs on stand-in rings. Each finding was checked before the plan
+changed. The swing bound was checked by derivation, the NMOS pass device by an
+ngspice operating point, and the others by reasoning through the plan. No
+requirement was eased, and the plan was changed to carry every fix below.
+
+The figures quoted in rows 1 and 3 (119 and 298 mVpp, 33 ns) and the pass
+device's 0.11 uA at VGS 0.75 V and VSB 1.05 V through a 1/0.15 um nfet on
+SKY130 are taken from the plan's design review. Those stand-in runs and that
+operating point are not part of this project, and we have not repeated them.
 
 The gm/ID tables, the sizing script with its bound checks and the 20 % proof
 exist. The VCO layout and its benches do not, so most covering rows are still
@@ -141,9 +144,11 @@ marked as not built yet.
        circuits, a factor near 2 apart before the large-signal factor.
      - The schematic prediction leaves the estimate out and is compared with
        the schematic run. The extracted prediction is kept apart, and the
-       estimate is compared with the phase-node capacitance of the extracted
-       netlist.
-     - Sizing proof test (tests/test_sizing.py).
+       estimate is to be compared with the phase-node capacitance of the
+       extracted netlist.
+     - Sizing proof test (tests/test_sizing.py), a listed miss on both kits.
+       The comparison with the extracted capacitance is not built yet
+       (sizing:layout_estimate in signoff/pending).
    * - 13
      - medium
      - The two reference halves are in parallel and each carries IBIAS / 2. A

@@ -30,20 +30,25 @@ gm/ID, ID/W, fT = gm / (2 pi Cgg) and VA = ID / gds.
 
 The capacitances come from a 1 MHz AC run at every VGS step, with one device
 per VDS value driven at the gate and one driven at the drain. The models'
-own cgg and cdd leave out the overlap and junction capacitance. At 2/0.15 um,
-VGS 0.6 V and VDS 0.9 V the SKY130 nfet reports cgg 1.12 fF against 2.10 fF by
-AC, and at 2/0.13 um the SG13G2 nmos reports 0.53 fF against 2.99 fF. gm and
+own cgg and cdd leave out the overlap and junction capacitance. The decks in
+doc/studies (model_cgg_KIT.cir, tt 27 C, run with ngspice-45 on 2026-12-23)
+show the gap. At 2/0.15 um, VGS 0.6 V and VDS 0.9 V the SKY130 nfet reports
+cgg 1.12 fF against 2.10 fF by AC. At 2/0.13 um, VGS 0.6 V and VDS 0.6 V the
+SG13G2 nmos reports 0.74 fF against 3.21 fF. gm and
 gds are the real parts of the same AC currents. Cgs is Cgg less Cgd less
 the bulk's share, read from the bulk current with the gate driven.
 
 Two things keep the sweep inside its budget:
 
-- SKY130's corner sections also load the kit's legacy discrete models, which
-  take 4.5 s a deck. The decks load only the corner's files under
-  continuous/ (the kit fact sweep_models), which take 0.1 s. The test against
-  direct operating points uses the full library.
-- glibc gives memory back after each AC analysis, and the system calls
-  doubled the run time. The decks run with a large allocator pad.
+- SKY130's corner sections also load the kit's legacy discrete models. A
+  one-device operating point with the tt section took 3.9 to 4.7 CPU-s, and
+  0.09 to 0.13 CPU-s with only the corner's files under continuous/ (three
+  runs of each on 2026-12-23). The decks load only those files (the kit fact
+  sweep_models). The test against direct operating points uses the full
+  library.
+- glibc gives memory back after each AC analysis. The decks run with a
+  large allocator pad, which took one SKY130 nfet deck at 0.15 um from 1.6
+  to 1.2 CPU-s (two runs of each on 2026-12-23).
 
 Lookup
 ------
@@ -55,9 +60,12 @@ does. SKY130's pfet shows a second hump in gm/ID in moderate inversion, so
 its branch starts at that hump and a higher gm/ID is refused there, although
 the weak-inversion peak is higher.
 
-The lookup was compared with a direct operating point and AC run of the same
-device with the kit's full model library, at one point off the VGS and VDS
-grid at tt 27 C (tests/test_gmid.py).
+The lookup was compared with a direct operating point and two 1 MHz AC runs
+of the same device, one driven at the gate and one at the drain, with the
+kit's full model library, at one point off the VGS and VDS grid at tt 27 C
+(tests/test_gmid.py, which needs each within 2 %). The errors below are
+those that ``pytest -s tests/test_gmid.py -k direct_point`` printed on
+2026-12-23.
 
 .. list-table:: Lookup against a direct ngspice point
    :header-rows: 1
@@ -69,6 +77,9 @@ grid at tt 27 C (tests/test_gmid.py).
      - gm/ID
      - Cgg
      - fT
+     - gds
+     - Cdd
+     - Cgd
    * - SKY130
      - nfet
      - 0.45 um, 0.705 V, 0.925 V
@@ -76,6 +87,9 @@ grid at tt 27 C (tests/test_gmid.py).
      - 0.00 %
      - 0.00 %
      - +0.05 %
+     - +0.16 %
+     - +0.01 %
+     - 0.00 %
    * - SKY130
      - pfet
      - 0.45 um, 1.005 V, 0.925 V
@@ -83,12 +97,18 @@ grid at tt 27 C (tests/test_gmid.py).
      - -0.01 %
      - -0.01 %
      - +0.05 %
+     - +0.15 %
+     - 0.00 %
+     - -0.01 %
    * - SG13G2
      - nmos
      - 0.39 um, 0.455 V, 0.625 V
      - +0.07 %
      - +0.04 %
      - -0.01 %
+     - 0.00 %
+     - +0.05 %
+     - 0.00 %
      - 0.00 %
    * - SG13G2
      - pmos
@@ -97,6 +117,14 @@ grid at tt 27 C (tests/test_gmid.py).
      - +0.03 %
      - 0.00 %
      - -0.01 %
+     - +0.23 %
+     - +0.01 %
+     - 0.00 %
+
+The direct runs read the AC currents as the sweep does, so they check the
+tables and their lookup, not that way of reading. The pair bench
+(tests/pair_bench.tcl) checks the same reading of Cgg against a transient
+ramp on a pair's netlist. Cdd, Cgd and gds have no such check.
 
 Tables at the thesis's gm/ID
 ----------------------------

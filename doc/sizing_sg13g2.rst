@@ -299,7 +299,7 @@ Predictions
 
 With the cross-coupled PMOS widened two-fold the balance gives: about 340 MHz at IBIAS_nom, 1172 mVpp. The frequency of that fault comes from a schematic run in the characterisation report.
 
-The simulated frequency and swing of the same cases are in the characterisation report (doc/characterization_sg13g2.rst), and tests/test_sizing.py holds the schematic prediction of the frequency within 20 % of the run (the 20 % proof).
+The simulated frequency and swing of the same cases are in the characterisation report (doc/characterization_sg13g2.rst). tests/test_sizing.py compares the schematic prediction of the frequency with the schematic run and needs it within 20 % (the 20 % proof). The proof misses on SG13G2 at present, and the test is a listed miss (sizing:proof_sg13g2 in signoff/pending).
 
 Options of the command
 ----------------------

@@ -299,7 +299,7 @@ Predictions
 
 With the cross-coupled PMOS widened two-fold the balance gives: no prediction, outside the model at tt 27 C: G0 = -49.5 uS is below -0.4 w Ctot = -40.4 uS at 403.5 MHz, where the ring relaxes instead of running sinusoidally. The frequency of that fault comes from a schematic run in the characterisation report.
 
-The simulated frequency and swing of the same cases are in the characterisation report (doc/characterization_sky130.rst), and tests/test_sizing.py holds the schematic prediction of the frequency within 20 % of the run (the 20 % proof).
+The simulated frequency and swing of the same cases are in the characterisation report (doc/characterization_sky130.rst). tests/test_sizing.py compares the schematic prediction of the frequency with the schematic run and needs it within 20 % (the 20 % proof). The proof misses on SKY130 at present, and the test is a listed miss (sizing:proof_sky130 in signoff/pending).
 
 Options of the command
 ----------------------
