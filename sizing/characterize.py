@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gmid.kit import ROOT, Kit  # noqa: E402
+from sizing.maneatis import Design  # noqa: E402
 from sizing.report import table  # noqa: E402
 
 CORNERS = [("tt", 27), ("tt", 25), ("tt", 45), ("ss", 25), ("ss", 45), ("ff", 25), ("ff", 45)]
@@ -31,6 +32,34 @@ def sizes(kit):
         if match:
             values[match.group(1)] = match.group(2)
     return values
+
+
+def design(kit, layout_ff=15.0):
+    """The committed design of KIT, read back from its sizes file."""
+    value = sizes(kit)
+    number = lambda key: float(value[key])  # noqa: E731
+    return Design(
+        kit=kit, vdd=number("vdd"), pair_w=number("pair_w"), pair_l=number("pair_l"),
+        pair_fingers=int(value["pair_fingers"]), diode_w=number("diode_w"), cross_w=number("cross_w"),
+        load_l=number("diode_l"), load_fingers=int(value["diode_fingers"]), mirror_w=number("mirror_w"),
+        mirror_l=number("mirror_l"), ratio_n=int(value["mirror_ratio"]), injection_type=value["injection_type"],
+        injection_w=number("injection_w"), injection_l=number("injection_l"),
+        injection_fingers=int(value["injection_fingers"]), mixer_w=number("mixer_w"), mixer_l=number("mixer_l"),
+        mixer_fingers=int(value["mixer_fingers"]), switch_density=number("replica_switch_density"),
+        layout_ff=layout_ff)
+
+
+def simulate(kit, text, folder, names=FIGURES, timeout=None):
+    """The figures NAMES of one ngspice run of the deck TEXT in FOLDER."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.spice").write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(Kit(kit).spiceinit()) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, ROOT=str(ROOT), **SPICE_ENVIRONMENT), timeout=timeout)
+    (folder / "run.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacterizationError(f"ngspice failed in {folder}, see run.txt")
+    return parse(result.stdout, names)
 
 
 def carrier_bias(sizes_text):
@@ -113,15 +142,7 @@ def run(kit, process, temperature, ibias, layout_ff, folder, cross=1.0, dead_ok=
     header = [f"* proof bench {kit} {process} {temperature} C",
               f".lib {facts.pdk_path(facts.fact('models'))} {facts.corner_section(process)}",
               f".temp {temperature}"]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text("\n".join(header + body) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(facts.spiceinit()) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, ROOT=str(ROOT), **SPICE_ENVIRONMENT))
-    (folder / "run.txt").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CharacterizationError(f"ngspice failed in {folder}, see run.txt")
-    return settled(parse(result.stdout), dead_ok, folder)
+    return settled(simulate(kit, "\n".join(header + body) + "\n", folder), dead_ok, folder)
 
 
 def settled(figures, dead_ok, folder):

@@ -8,6 +8,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build" / "tests" / "python" / "results.txt"
 sys.path.insert(0, str(ROOT))
+from sizing import characterize  # noqa: E402
+
 _lines = []
 
 
@@ -38,19 +40,15 @@ def pytest_sessionfinish(session, exitstatus):
 
 # BENCH RUNS
 # A run of the proof bench takes one to two minutes. The four that the
-# tests read start together with the session, one ngspice thread each, and
-# run beside the other tests. A failed run raises in the test that reads it.
+# tests read start together, one ngspice thread each, and run beside the
+# other tests. A failed run raises in the test that reads it.
 # The carrier run carries 15 fF per output, as the characterisation's
 # carrier row does.
 def proof(kit, folder):
-    from sizing import characterize
-
     return characterize.run(kit, "tt", 27, None, None, folder)
 
 
 def carrier(kit, folder):
-    from sizing import characterize
-
     ibias = characterize.carrier_bias((ROOT / "design" / kit / "sizes.tcl").read_text())
     return characterize.run(kit, *characterize.CARRIER, ibias, 15.0, folder)
 
@@ -65,10 +63,26 @@ def bench_jobs():
     return jobs
 
 
-@pytest.fixture(scope="session", autouse=True)
+_bench = {}
+
+
+def start_bench_runs():
+    if not _bench:
+        jobs = bench_jobs()
+        _bench["pool"] = concurrent.futures.ThreadPoolExecutor(len(jobs))
+        _bench["futures"] = {key: _bench["pool"].submit(function, *arguments)
+                             for key, (function, *arguments) in jobs.items()}
+
+
+# The runs start once the selection is known, and only when a selected test
+# reads them.
+def pytest_collection_finish(session):
+    if any("bench_runs" in item.fixturenames for item in session.items):
+        start_bench_runs()
+
+
+@pytest.fixture(scope="session")
 def bench_runs():
-    jobs = bench_jobs()
-    pool = concurrent.futures.ThreadPoolExecutor(len(jobs))
-    futures = {key: pool.submit(function, *arguments) for key, (function, *arguments) in jobs.items()}
-    yield lambda key: futures[key].result()
-    pool.shutdown(wait=False, cancel_futures=True)
+    start_bench_runs()
+    yield lambda key: _bench["futures"][key].result()
+    _bench["pool"].shutdown(wait=False, cancel_futures=True)

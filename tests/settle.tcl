@@ -12,7 +12,10 @@ harness_open [file join $work results.txt] settle
 # from the environment.
 set env(ROOT) $root
 
-proc run_case {name} {
+# One case deck in its own folder; returns the exit status (0, the
+# status of a failed run, or none when ngspice did not exit by itself) and
+# the output.
+proc spice_case {name} {
     global cases work
     set folder [file join $work $name]
     file mkdir $folder
@@ -24,7 +27,7 @@ proc run_case {name} {
     set here [pwd]
     cd $folder
     set start [clock milliseconds]
-    set failed [catch {exec ngspice -b deck.spice 2>@1} output]
+    set failed [catch {exec ngspice -b deck.spice 2>@1} output options]
     set elapsed [expr {[clock milliseconds] - $start}]
     cd $here
     set log [open [file join $folder run.log] w]
@@ -32,35 +35,26 @@ proc run_case {name} {
     close $log
     puts "$name: $elapsed ms"
 
+    set status 0
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "none"}]
+    }
+    return [list $status $output]
+}
+
+proc run_case {name} {
+    lassign [spice_case $name] status output
     set errors [regexp -all -nocase -line {^\s*error} $output]
-    record ${name}_runs [expr {!$failed && $errors == 0}] "(exit failed: $failed, error lines: $errors)"
+    record ${name}_runs [expr {$status eq "0" && $errors == 0}] "(exit status $status, error lines: $errors)"
     return [parse_figures $output]
 }
 
 # A case with a missing input must end ngspice with an error that names
 # the input, and print no figure.
 proc expect_refused {name message} {
-    global cases work
-    set folder [file join $work $name]
-    file mkdir $folder
-    file copy -force [file join $cases $name.spice] [file join $folder deck.spice]
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1"
-    close $init
-
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.spice 2>@1} output options]
-    cd $here
-    set log [open [file join $folder run.log] w]
-    puts $log $output
-    close $log
-
-    set status none
-    if {$failed && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    record ${name}_exit_status [expr {$status == 1}] "(exit status $status)"
+    lassign [spice_case $name] status output
+    record ${name}_exit_status [expr {$status eq "1"}] "(exit status $status)"
     record ${name}_names_input [string match "*error: $message*" $output] "(no error line '$message')"
     record ${name}_prints_no_figure [expr {[parse_figures $output] eq {}}] "(printed [parse_figures $output])"
 }

@@ -1,9 +1,6 @@
-import importlib.util
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import pytest
@@ -19,7 +16,6 @@ HELD = {"ip": "ac 1", "in": "ac 1 180", "qp": "ac 0", "qn": "ac 0", "cmo": "ac 0
 OPEN = 1e15                      # ohm, behind a holding source on the free ring
 SHORT = 1e-3                     # ohm, behind a holding source on the held ring
 FREQUENCIES = (100e6, 400e6)
-SPICE_ENVIRONMENT = {"OMP_NUM_THREADS": "1"}
 SYMMETRY = 1e-3                  # V, between the four outputs at the free operating point
 HOLD_CURRENT = 1e-9              # A, DC through a holding source
 C_SPREAD = 0.02                  # between the two frequencies
@@ -31,32 +27,9 @@ class AdmittanceError(characterize.CharacterizationError):
     pass
 
 
-def load_sizing_tests():
-    spec = importlib.util.spec_from_file_location("sizing_tests", ROOT / "tests" / "test_sizing.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-sizing_tests = load_sizing_tests()
-
-
 # OUTPUT OF A RUN
 
 parse = characterize.parse
-
-
-def simulate(kit, text, folder, names):
-    facts = Kit(kit)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(facts.spiceinit()) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, **SPICE_ENVIRONMENT), timeout=300)
-    (folder / "run.txt").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise AdmittanceError(f"ngspice failed in {folder}, see run.txt")
-    return parse(result.stdout, names)
 
 
 # DECKS
@@ -86,7 +59,7 @@ def bench_elements(kit):
             for name, pattern in BENCH_GROUPS.items():
                 if re.fullmatch(pattern, words[0]):
                     groups[name].append(line)
-    copies = int(sizing_tests.sizes(kit)["replica_switch_copies"])
+    copies = int(characterize.sizes(kit)["replica_switch_copies"])
     expected = dict(bias=1, replica=copies + 3, networks=8, mixers=8)
     for name, count in expected.items():
         if len(groups[name]) != count:
@@ -99,7 +72,7 @@ def deck(kit, elements, control):
     netlist = ROOT / "build" / "netlist" / kit / "vco.spice"
     if not netlist.exists():
         raise AdmittanceError(f"no netlist {netlist}, run make netlists")
-    vdd = sizing_tests.sizes(kit)["vdd"]
+    vdd = characterize.sizes(kit)["vdd"]
     lines = [f"* admittance of one phase node, {kit} tt 27 C",
              f".lib {facts.pdk_path(facts.fact('models'))} {facts.corner_section('tt')}",
              ".temp 27",
@@ -162,7 +135,7 @@ def measure(kit, folder):
     names = [f"{kind}_{node}" for kind in ("level", "hold") for node in HELD] + ["supply"]
     names += [f"{kind}_{frequency / 1e6:.0f}" for frequency in FREQUENCIES
               for kind in ("drive", "conductance", "susceptance")]
-    figures = simulate(kit, admittance_deck(kit, bench_elements(kit)), folder, names)
+    figures = characterize.simulate(kit, admittance_deck(kit, bench_elements(kit)), folder, names, timeout=300)
 
     outputs = [figures[f"level_{node}"] for node in NODES]
     if max(outputs) - min(outputs) > SYMMETRY:
@@ -186,9 +159,9 @@ def measure(kit, folder):
 
 
 def model_point(kit):
-    values = sizing_tests.sizes(kit)
+    values = characterize.sizes(kit)
     tail = float(values["ibias_nom"]) * int(values["mirror_ratio"])
-    return maneatis.operating_point(maneatis.Corner(kit, "tt", 27), sizing_tests.design_of(kit), tail, layout=False)
+    return maneatis.operating_point(maneatis.Corner(kit, "tt", 27), characterize.design(kit), tail, layout=False)
 
 
 # SIMULATED AGAINST MODELLED
@@ -229,7 +202,7 @@ def test_node_admittance_against_model(kit, admittance):
     g_tolerance = G_SHARE * min(g_terms.values())
     assert g_tolerance < min(g_terms.values()) / 2
 
-    ibias = float(sizing_tests.sizes(kit)["ibias_nom"])
+    ibias = float(characterize.sizes(kit)["ibias_nom"])
     print(f"\n{kit}: output level {measured['level_ip']:.4f} V against {point.vcm:.4f} V modelled, "
           f"switch level {measured['level_cms']:.4f} V against {point.vswitch:.4f} V, "
           f"tail {(measured['supply'] - ibias) / 2 * 1e6:.2f} uA against {point.tail * 1e6:.2f} uA")

@@ -1,7 +1,4 @@
-import importlib.util
-import os
 import pathlib
-import subprocess
 import sys
 
 import pytest
@@ -14,21 +11,10 @@ from sizing.maneatis import SizingError  # noqa: E402
 
 KITS = ["sky130", "sg13g2"]
 MIRROR = {"XM8": ["IBIAS", "IBIAS", "VSS", "VSS"], "XM7": ["TAIL", "IBIAS", "VSS", "VSS"]}
-SPICE_ENVIRONMENT = {"OMP_NUM_THREADS": "1"}
 
 
 class PowerError(characterize.CharacterizationError):
     pass
-
-
-def load_sizing_tests():
-    spec = importlib.util.spec_from_file_location("sizing_tests", ROOT / "tests" / "test_sizing.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-sizing_tests = load_sizing_tests()
 
 
 # INPUTS OF THE HAND CALCULATION
@@ -64,7 +50,7 @@ def mirror_lines(bench_text):
 def tail_level(kit, ibias):
     """Tail node of the sizing's operating point at IBIAS, linear in
     temperature between the two table corners that stand for the carrier."""
-    design = sizing_tests.design_of(kit)
+    design = characterize.design(kit)
     (process, low), (_, high) = maneatis.CARRIER
     levels = [maneatis.operating_point(maneatis.Corner(kit, process, temperature), design,
                                        ibias * design.ratio_n).vtail for temperature in (low, high)]
@@ -102,19 +88,6 @@ def mirror_deck(kit, lines, ibias, level):
     return "\n".join(deck) + "\n"
 
 
-def simulate(kit, text, folder, names):
-    facts = Kit(kit)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(facts.spiceinit()) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, **SPICE_ENVIRONMENT), timeout=300)
-    (folder / "run.txt").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise PowerError(f"ngspice failed in {folder}, see run.txt")
-    return characterize.parse(result.stdout, names)
-
-
 # HAND CALCULATION AGAINST THE PROOF BENCH
 
 @pytest.mark.parametrize("kit", KITS)
@@ -129,7 +102,7 @@ def test_power_against_hand_calculation(kit, tmp_path, bench_runs):
     # mirror ratio at the modelled tail level
     level = tail_level(kit, ibias)
     deck = mirror_deck(kit, mirror_lines(bench.read_text()), ibias, level)
-    tails = simulate(kit, deck, tmp_path / "mirrors", ["tails"])["tails"]
+    tails = characterize.simulate(kit, deck, tmp_path / "mirrors", ["tails"], timeout=300)["tails"]
     ratio = tails / (2 * ratio_n * ibias)
     hand = vdd * ibias * (1 + 2 * ratio_n * ratio) * 1e6
 
@@ -208,4 +181,4 @@ def test_mirror_run_with_an_unknown_device(tmp_path):
     lines = [line.replace("sg13_lv_nmos", "no_such_nmos") for line in mirror_lines(
         (ROOT / "build" / "benches" / "sg13g2" / "tb_proof.spice").read_text())]
     with pytest.raises(characterize.CharacterizationError):
-        simulate("sg13g2", mirror_deck("sg13g2", lines, 0.884e-6, 0.25), tmp_path, ["tails"])
+        characterize.simulate("sg13g2", mirror_deck("sg13g2", lines, 0.884e-6, 0.25), tmp_path, ["tails"])

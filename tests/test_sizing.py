@@ -11,24 +11,10 @@ import gmid.lookup as lookup  # noqa: E402
 from gmid.kit import ROOT, KitError  # noqa: E402
 from gmid.lookup import TableError  # noqa: E402
 from sizing import characterize, maneatis, report  # noqa: E402
-from sizing.maneatis import Corner, Design, SizingError  # noqa: E402
+from sizing.maneatis import Corner, SizingError  # noqa: E402
 
 
 sizes = characterize.sizes
-
-
-def design_of(kit, layout_ff=15.0):
-    value = sizes(kit)
-    number = lambda key: float(value[key])  # noqa: E731
-    return Design(
-        kit=kit, vdd=number("vdd"), pair_w=number("pair_w"), pair_l=number("pair_l"),
-        pair_fingers=int(value["pair_fingers"]), diode_w=number("diode_w"), cross_w=number("cross_w"),
-        load_l=number("diode_l"), load_fingers=int(value["diode_fingers"]), mirror_w=number("mirror_w"),
-        mirror_l=number("mirror_l"), ratio_n=int(value["mirror_ratio"]), injection_type=value["injection_type"],
-        injection_w=number("injection_w"), injection_l=number("injection_l"),
-        injection_fingers=int(value["injection_fingers"]), mixer_w=number("mixer_w"), mixer_l=number("mixer_l"),
-        mixer_fingers=int(value["mixer_fingers"]), switch_density=number("replica_switch_density"),
-        layout_ff=layout_ff)
 
 
 # THE 20 % PROOF
@@ -92,7 +78,7 @@ def test_startup_bound():
 
 def test_hand_calculation_at_one_point():
     kit = "sky130"
-    design = design_of(kit)
+    design = characterize.design(kit)
     corner = Corner(kit, "tt", 27)
     tail = 14e-6
     point = maneatis.operating_point(corner, design, tail)
@@ -201,7 +187,7 @@ def test_injection_ratio_in_both_orders(order):
 
 
 def test_switch_ratio_from_the_tables_rises_with_swing():
-    design = design_of("sky130")
+    design = characterize.design("sky130")
     corner = Corner("sky130", "tt", 27)
     vgs = maneatis.replica(corner, design, 0.9)[1]
     small = maneatis.switch_ratio(corner, design, vgs, 0.2)

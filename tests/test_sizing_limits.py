@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gmid.lookup import TableError  # noqa: E402
 from sizing import characterize, maneatis, report  # noqa: E402
-from sizing.maneatis import Corner, Design, SizingError  # noqa: E402
+from sizing.maneatis import Corner, SizingError  # noqa: E402
 
 STEP = 1e-3
 NAN = float("nan")
@@ -20,20 +20,6 @@ def corner_of(kit):
     if kit not in _corners:
         _corners[kit] = Corner(kit, "tt", 27)
     return _corners[kit]
-
-
-def committed_design(kit):
-    value = characterize.sizes(kit)
-    number = lambda key: float(value[key])  # noqa: E731
-    return Design(
-        kit=kit, vdd=number("vdd"), pair_w=number("pair_w"), pair_l=number("pair_l"),
-        pair_fingers=int(value["pair_fingers"]), diode_w=number("diode_w"), cross_w=number("cross_w"),
-        load_l=number("diode_l"), load_fingers=int(value["diode_fingers"]), mirror_w=number("mirror_w"),
-        mirror_l=number("mirror_l"), ratio_n=int(value["mirror_ratio"]), injection_type=value["injection_type"],
-        injection_w=number("injection_w"), injection_l=number("injection_l"),
-        injection_fingers=int(value["injection_fingers"]), mixer_w=number("mixer_w"), mixer_l=number("mixer_l"),
-        mixer_fingers=int(value["mixer_fingers"]), switch_density=number("replica_switch_density"),
-        layout_ff=15.0)
 
 
 # HEADROOM
@@ -60,7 +46,7 @@ def test_headroom_that_is_not_a_number_refused():
 def test_tail_node_just_past_the_first_drain_step_refused(kit):
     # The tail current at which the tail node falls to the table's first
     # VDS step, found from the load and pair VGS alone.
-    corner, design = corner_of(kit), committed_design(kit)
+    corner, design = corner_of(kit), characterize.design(kit)
     floor = float(corner.nmos.vds[1])
 
     def tail_node(tail):
@@ -272,7 +258,7 @@ def test_switch_density_set_by_the_weaker_corner_in_both_orders(order, monkeypat
     strength = dict(list({"tt 25 C": 40.0, "ss 25 C": 30.0}.items())[::order])
     square_root_switch(monkeypatch, strength)
     corners = {name: name for name in strength}
-    density = maneatis.choose_switch_density(corners, committed_design("sky130"), dict.fromkeys(corners, 0.9), 20.0)
+    density = maneatis.choose_switch_density(corners, characterize.design("sky130"), dict.fromkeys(corners, 0.9), 20.0)
     assert density == pytest.approx(1e-7 * (30 / 20) ** 2, rel=1e-6)
 
 
@@ -282,7 +268,7 @@ def test_switch_target_just_past_reach_refused(monkeypatch):
     corners = {name: name for name in strength}
     vcm = dict.fromkeys(corners, 0.9)
     reach = 30.0 * math.sqrt(1e-7 / 1e-9)
-    design = committed_design("sky130")
+    design = characterize.design("sky130")
     assert maneatis.choose_switch_density(corners, design, vcm, reach * (1 - STEP)) > 1e-9
     with pytest.raises(SizingError, match="no replica density"):
         maneatis.choose_switch_density(corners, design, vcm, reach * (1 + STEP))
@@ -293,6 +279,6 @@ def test_switch_target_met_at_the_greatest_density(monkeypatch):
     square_root_switch(monkeypatch, strength)
     corners = {name: name for name in strength}
     floor = 30.0 * math.sqrt(1e-7 / 1e-5)
-    density = maneatis.choose_switch_density(corners, committed_design("sky130"),
+    density = maneatis.choose_switch_density(corners, characterize.design("sky130"),
                                              dict.fromkeys(corners, 0.9), floor * (1 - STEP))
     assert density == 1e-5
