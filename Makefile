@@ -14,7 +14,8 @@ layout: $(KITS:%=build/layout/%/cells.txt)
 
 # Magic returns 0 after a script error, so the cell list, written last,
 # is the proof that the sweep ran to its end.
-build/layout/%/cells.txt: layout/sweep.tcl $(PRIMITIVES) kits/%.tcl kits/%.magicrc
+build/layout/%/cells.txt: layout/sweep.tcl $(PRIMITIVES) layout/pair_bench.tcl layout/primitive_benches.tcl \
+		design/%/sizes.tcl kits/%.tcl kits/%.magicrc
 	@mkdir -p build/logs
 	@rm -f $@
 	@stage=layout_$*; $(TIME) sh -c '$(MAGIC) -rcfile kits/$*.magicrc layout/sweep.tcl > build/logs/layout_$*.txt 2>&1' \
@@ -125,18 +126,21 @@ signoff: layout
 # case fails, listed misses included, and the summary judges those.
 own-tests: layout tables benches
 	@for kit in $(KITS); do \
-		rm -f build/tests/$$kit/results.txt build/tests/$${kit}_bench/results.txt; \
+		rm -f build/tests/$$kit/results.txt build/tests/$${kit}_bench/results.txt build/tests/$${kit}_primitive_bench/results.txt; \
 		stage=tests_$$kit; \
 		$(TIME) sh -c "$(MAGIC) -rcfile kits/$$kit.magicrc tests/primitives.tcl > build/logs/tests_$$kit.txt 2>&1" || exit 1; \
 		stage=bench_tests_$$kit; \
 		$(TIME) sh -c "tclsh tests/pair_bench.tcl $$kit > build/logs/bench_tests_$$kit.txt 2>&1" || exit 1; \
+		stage=primitive_bench_tests_$$kit; \
+		$(TIME) sh -c "tclsh tests/primitive_benches.tcl $$kit > build/logs/primitive_bench_tests_$$kit.txt 2>&1" || exit 1; \
 	done
 	@rm -f build/tests/settle/results.txt
 	@stage=settle_tests; $(TIME) sh -c 'tclsh tests/settle.tcl > build/logs/settle_tests.txt 2>&1'
 	@rm -f build/tests/python/results.txt
 	@stage=python_tests; $(TIME) sh -c '$(PYTHON) -m pytest -q -p no:cacheprovider tests > build/logs/python_tests.txt 2>&1' \
 		|| { status=$$?; test $$status -eq 1 || { tail -n 30 build/logs/python_tests.txt; echo "pytest exited $$status"; exit 1; }; }
-	@tclsh tests/summary.tcl $(KITS:%=build/tests/%/results.txt) $(KITS:%=build/tests/%_bench/results.txt) build/tests/settle/results.txt build/tests/python/results.txt
+	@tclsh tests/summary.tcl $(KITS:%=build/tests/%/results.txt) $(KITS:%=build/tests/%_bench/results.txt) \
+		$(KITS:%=build/tests/%_primitive_bench/results.txt) build/tests/settle/results.txt build/tests/python/results.txt
 
 test: own-tests
 	@$(MAKE) --no-print-directory signoff

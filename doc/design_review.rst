@@ -292,7 +292,12 @@ Case 19 was partly refuted by a schematic run.
        conductance at every corner, body effect included. SKY130 uses NMOS
        pass devices behind an inverter of INJENB, SG13G2 uses PMOS.
      - Sizing reports (injection table), tests/test_sizing.py (ratio just past
-       10 in both orders), LVS and the lock bench (not built yet).
+       10 in both orders), LVS and the lock bench (not built yet). The
+       switch primitive's bench then found the SKY130 device of 2 x 0.75 um
+       at 99.6 uS at ss 45 C on its schematic netlist, because the pass table
+       holds a 2 um device and narrow fingers conduct less per um. The
+       sizing must widen its fingers (sizing:injection_sky130 in
+       signoff/pending).
    * - 21
      - medium
      - The first-harmonic prediction holds only while the load conductance G0

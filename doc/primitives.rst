@@ -55,6 +55,146 @@ W 0.30 um on SG13G2, the narrowest straight strip that holds a contact. The
 SG13G2 device goes down to 0.15 um, which needs a widened contact region that
 the pair does not draw. That row stays in signoff/pending.
 
+Current mirror
+--------------
+
+``mirror KIT NAME W L FINGERS ?-type nmos|pmos? ?-ratio N?``
+
+FINGERS is the number of reference fingers and the output has N times as
+many, all of width W. The reference sits at the centre of one row with half
+of the output fingers on each side, and one dummy finger closes each end. All
+gates share one poly bar above the row, and the reference drains rise in
+metal1 to the metal1 bar over it, so the reference is a diode.
+
+- The strip between the reference and the output is a source. Each output
+  half therefore starts from its end dummy on whichever net makes it end on a
+  source.
+- An even reference count shares one diffusion with the output. An odd count
+  ends on a drain on one side, so the reference then sits in a diffusion of
+  its own between two breaks of the diffusion space. The tail mirrors of the
+  VCO (one reference finger) are drawn this way.
+- A ratio whose output count is odd cannot be split evenly around the
+  reference and is refused, for example 1:3 with one reference finger. The
+  same ratio with two reference fingers is drawn.
+- Each dummy is shorted to its inner strip and its gate is tied to the body at
+  both ends of the row, as in the pair, so LVS drops it.
+- Body taps sit at both ends of the row, and a PMOS mirror sits in its own
+  n-well. On SG13G2 a row whose middle lies more than 20 um from the end taps
+  (LU.a, LU.b) gets a tap bar under it, joined to both end taps.
+
+.. list-table:: Mirror pins
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - REF
+     - metal1
+     - gates and reference drain
+   * - OUT
+     - metal2
+     - output drain
+   * - S
+     - metal2
+     - sources
+   * - B
+     - metal1
+     - body, both taps
+
+The smallest mirror is one reference finger at 1:2 of the kit's narrowest
+finger and shortest gate.
+
+Multi-finger switch
+-------------------
+
+``switch_device KIT NAME W L FINGERS ?-type nmos|pmos|tgate?``
+
+The proc is named switch_device because switch is a Tcl command. A switch is
+one device of FINGERS fingers of width W. Sources and drains alternate from a
+source strip at the left end, and every gate hangs from one poly bar above
+the row (a comb) under a metal1 bar with a contact over each finger. Body taps
+sit at both ends, and a PMOS switch sits in its own n-well.
+
+With ``-type tgate`` the proc draws an NMOS and a PMOS switch of the same W, L
+and FINGERS as two subcells, NAME_nmos and NAME_pmos, side by side at the
+larger of the well and diffusion spacings. Both halves share their y
+placement, so their D and S buses run straight across, and their gates and
+bodies come out on pins of their own.
+
+.. list-table:: Switch pins
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - D, S
+     - metal2
+     - drain and source (both halves of a transmission gate)
+   * - G
+     - metal1
+     - gate
+   * - B
+     - metal1
+     - body
+   * - GN, GP
+     - metal1
+     - NMOS and PMOS gates (transmission gate)
+   * - BN, BP
+     - metal1
+     - NMOS and PMOS bodies (transmission gate)
+
+The smallest switch is one finger of the kit's narrowest width at the
+shortest gate.
+
+MOS decap filler
+----------------
+
+``decap KIT NAME W H ?-w FINGER_W? ?-l FINGER_L?``
+
+The filler fills the box from (0, 0) to (W, H) with NMOS gate-oxide
+capacitors, gate on VDD, and drain, source and body on VSS, on both kits.
+Fingers are FINGER_W wide and FINGER_L long, 5 um by 5 um by default.
+
+- Each device is one row of fingers sharing one diffusion, with a tap strip
+  under it and a poly bar with a row of contacts above it. Rows stack in y,
+  all alike, and the cell takes as many fingers per row and as many rows as
+  the box holds. Room left over stays empty at the right and under the VDD
+  rail.
+- The first contact column of every row rises as a VSS spine and a VDD spine
+  runs right of the last column, so the metal1 of the two nets interleaves
+  like two combs and no metal2 is needed.
+- Everything but the rails keeps half a spacing from the box edge, so fillers
+  abut side by side. A filler stacked on another must be flipped in y, or its
+  VDD rail meets the VSS rail above.
+- NAME.txt beside the netlist gives the drawn sizes in the names of the sizes
+  file (decap_w, decap_l, decap_fingers, decap_count), so the schematic's
+  filler matches the layout for LVS. LVS merges the parallel fingers and
+  compares their total width, so one finger more or less fails.
+
+``decap_box KIT FINGER_W FINGER_L FINGERS COUNT`` returns the smallest box
+that holds COUNT devices of FINGERS fingers. The VCO's filler of 4 devices of
+4 fingers of 5 um by 5 um takes 22.020 x 24.625 um on SKY130 and
+22.300 x 24.500 um on SG13G2.
+
+.. list-table:: Decap pins
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Net
+   * - VDD
+     - metal1
+     - gates, rail along the top edge
+   * - VSS
+     - metal1
+     - drains, sources and body, rail along the bottom edge
+
+A box too small for one finger is refused with the smallest box in the
+message. At the default fingers that is 6.180 x 6.220 um on SKY130 and
+6.160 x 6.230 um on SG13G2. Each more finger adds FINGER_L plus 0.28 um
+(SKY130) or 0.38 um (SG13G2) of width, and each more row FINGER_W plus
+1.135 um or 1.09 um of height.
+
 Guard ring
 ----------
 
@@ -126,6 +266,20 @@ ff 25 C with RC extraction.
   minimum length. NMOS pairs have a common source and PMOS pairs a shared
   drain. Two more pairs at twice the minimum length cover an NMOS pair with no
   dummies and a PMOS pair with a common source.
+- Mirrors: W at the kit minimum, 1 um and the VCO's tail finger (1.96 um on
+  SKY130, 1.53 um on SG13G2), times ratios 1:2, 1:8 and the VCO's 1:2N (1:24
+  and 1:32), with one reference finger, NMOS and PMOS, at the VCO's mirror
+  length (0.5 um and 1.0 um). One more mirror of each type has two reference
+  fingers at 1:4 of 1 um, which shares one diffusion with its output.
+- Switches: W at the kit minimum, 1 um and the VCO's injection finger
+  (0.75 um on SKY130, 1.5 um on SG13G2), times 1, 2 and 4 fingers, NMOS and
+  PMOS, at the minimum length. Five transmission gates take the three widths
+  at 2 fingers and 1 um at 1 and 4 fingers.
+- Decap fillers: the smallest boxes for 1, 2 and 4 fingers times 1, 2 and 4
+  rows of the VCO's 5 um fingers, two fillers of 3.5 um fingers (1 by 1 and
+  2 by 3), one of 2 um fingers (3 by 2), and a box grown 0.645 um wider and
+  0.455 um higher than the smallest for 2 by 2 at 5 um, whose spare room
+  stays empty.
 - Rings: a ring alone holds no device, so LVS has nothing to match. Each swept
   ring therefore encloses an NMOS or PMOS pair, and LVS sees the pair's body
   reach the ring through the substrate or the well. Substrate and n-well rings
@@ -176,7 +330,8 @@ four boxes of the last row are off the 0.01 um grid. With side rows kept only
 the licon spacing from the corners, the first two of them broke mcon.2 in
 SKY130 substrate and n-well rings and the last two in deep rings.
 
-This gives 44 cells on SKY130 and 36 on SG13G2.
+This gives 100 cells on SKY130 (20 pairs, 24 rings, 20 mirrors, 23 switches,
+13 fillers) and 92 on SG13G2 (16 rings).
 
 Limits
 ------
@@ -209,34 +364,130 @@ of a few fF of gate is well under 1 % of the node. The current limit keeps the
 systematic error of a load or mirror pair near 1 mV of gate voltage at the
 loads' gm/ID.
 
+The mirror, switch and decap benches (layout/primitive_benches.tcl) place
+every swept cell of their kind once on the extracted netlist. The corner
+parameters vtail_min, vtail_max and level in signoff/primitives_KIT.toml are
+the sizing report's tail node at IBIAS_min and IBIAS_max and its injection
+level, at the same corner.
+
+.. list-table:: Mirror, switch and decap rows
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - SKY130 limit
+     - SG13G2 limit
+     - Measured as
+   * - mirror_ratio
+     - mirror.ratio_error_pct
+     - -15 % to 15 %
+     - -25 % to 25 %
+     - 100 (IOUT / (N IREF) - 1), with REF fed at the VCO's reference
+       density at one end of the bias range and OUT held at the tail node of
+       that end, both ends
+   * - switch_nmos (SKY130), switch_pmos (SG13G2)
+     - switch.ron_TYPE_kohm_um
+     - at most 15 kohm um
+     - at most 30 kohm um
+     - on-resistance times total width, with D and S 10 mV apart around the
+       injection level and the gate at the injection device's drive (NMOS at
+       VDD, PMOS at 0 V)
+   * - switch_tgate
+     - switch.ron_tgate_kohm_um
+     - at most 15 kohm um
+     - at most 30 kohm um
+     - the same, with both halves on and the width of one half
+   * - switch_pmos (SKY130), switch_nmos (SG13G2)
+     - switch.ron_TYPE_kohm_um
+     - 15 kohm um, stretch
+     - 30 kohm um, stretch
+     - the same for the other type, printed and not binding
+   * - decap_density
+     - decap.cap_ff_per_um2
+     - at least 3.6 fF/um2
+     - at least 5.8 fF/um2
+     - capacitance at 1 MHz with VDD at its DC level, over the area of the
+       filler's box
+
+- The mirror's tail node sits near the edge of saturation, so the output
+  current is off N IREF even in the schematic. The tables predict -5.6 % to
+  -10.3 % on SKY130 and -18.9 % to +20.9 % on SG13G2 at these three corners
+  and both ends (SG13G2's mirror runs in weak inversion, where DIBL moves the
+  current by a few percent per 10 mV of drain). The limits leave about 5
+  points above those for the layout and the narrow fingers. A mirror that
+  loses half its output, or whose REF and OUT are swapped, reads beyond -50 %.
+- The injection device must conduct at least 10 times the 10 uS of the
+  injection source at every corner, so 100 uS. For the VCO's pass width of
+  1.5 um on SKY130 and 3 um on SG13G2 that is at most 10 kohm, or 15 and
+  30 kohm um per um of width. The pass tables give about 8 to 11.5 kohm um on
+  SKY130 and 4.3 to 20.4 kohm um on SG13G2 at these corners.
+- Only the kit's injection type must meet the switch limit alone. The other
+  type is not the injection device on that kit (a PMOS gated at 0 V at
+  0.9 V on SKY130 and an NMOS gated at VDD at 0.7 V on SG13G2 both sit near
+  threshold), so its row is printed as a stretch row. A transmission gate
+  must meet the limit on both kits.
+- A filler must hold at least 45 % of the tables' gate capacitance per um2 of
+  box at VGS = VDD and L = 2 um (8.0 fF/um2 on SKY130, 12.8 fF/um2 on SG13G2).
+  Its tap strips, contact columns and poly bars take about a third of a box at
+  the VCO's 5 um fingers and about half at 2 um fingers, so the limit keeps
+  fillers of 2 um fingers and more and fails a filler that spends most of
+  its box on wiring.
+
 Results
 -------
 
 Worst values over the three corners from ``signoff run
-signoff/primitives_KIT.toml`` on 2026-12-23, both ending in SIGNOFF PASS.
-The rings carry no bench row, so the figures are those of the pairs.
+signoff/primitives_KIT.toml`` on 2026-12-23. SG13G2 ends in SIGNOFF PASS.
+SKY130 ends in SIGNOFF OPEN, because its NMOS switches and its narrowest
+transmission gate miss the switch limit at ss 45 C (signoff/pending). The
+rings carry no bench row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - SKY130 worst
+     - SG13G2 worst
+   * - pair_cgg
+     - 3.46 % at ss 45 C
+     - 3.45 % at ss 45 C
+   * - pair_id
+     - 1.07 % at ff 25 C
+     - 0.48 % at ff 25 C
+   * - mirror_ratio
+     - -13.1 % at ss 45 C
+     - 20.5 % at ff 25 C (-18.7 % at ss 45 C)
+   * - switch, injection type
+     - 36.7 kohm um at ss 45 C, unmet (NMOS)
+     - 26.9 kohm um at ss 45 C (PMOS)
+   * - switch_tgate
+     - 27.3 kohm um at ss 45 C, unmet
+     - 20.2 kohm um at ss 45 C
+   * - switch, other type (stretch)
+     - 117.9 kohm um at ss 45 C (PMOS)
+     - 81.6 kohm um at ss 45 C (NMOS)
+   * - decap_density
+     - 4.05 fF/um2 at ss 45 C
+     - 5.97 fF/um2 at ss 45 C
 
 .. list-table::
    :header-rows: 1
 
    * - Kit
-     - pair_cgg worst
-     - pair_id worst
-     - Cells (pairs, rings)
+     - Cells
+     - DRC, LVS, extraction
      - Faults caught
      - CPU time (user + system)
    * - SKY130
-     - 3.46 % at ss 45 C
-     - 1.07 % at ff 25 C
-     - 44 (20, 24)
+     - 100
+     - every cell
      - 2 of 2
-     - 90 s
+     - 150 s
    * - SG13G2
-     - 3.45 % at ss 45 C
-     - 0.48 % at ff 25 C
-     - 36 (20, 16)
+     - 92
+     - every cell
      - 1 of 1
-     - 75 s
+     - 122 s
 
 - The largest gate mismatch is on the narrowest pairs. The end dummies are
   tied to the body next to the A gates, which adds about 0.03 to 0.1 fF to A.
@@ -249,9 +500,62 @@ The rings carry no bench row, so the figures are those of the pairs.
   its nets. These are the sums of the capacitors of Magic's extraction with
   cthresh 0, run on 2026-12-23. The VCO's layout-capacitance estimate must
   carry its share of them.
+- The worst NMOS mirror errors lie within 3 points of the tables' prediction
+  for the VCO's tail (-10.3 % on SKY130, -18.9 % and +20.9 % on SG13G2). Over
+  the widths and ratios at one corner and end they spread by up to 4 points,
+  most at the narrowest finger. The PMOS mirrors, which the VCO does not use,
+  read between -10.9 % and +0.6 %.
+- At ss 45 C the SKY130 NMOS switches read 36.7 kohm um at 0.42 um fingers and
+  15.3 to 15.4 kohm um at 0.75 and 1 um. Their schematic netlists give 36.35,
+  15.06 and 15.15, so the wiring adds under 2 % and the kit's narrow-finger
+  models set the figure. One finger of 2 um gives 10.8 kohm um at the same
+  point (schematic), so the VCO's injection device of 2 x 0.75 um conducts
+  only 99.6 uS there, under its 100 uS. The sizing must widen its fingers
+  (sizing:injection_sky130 in signoff/pending).
+- The smallest filler density is the 2 um filler at ss 45 C on both kits.
 
 The bench's arithmetic has its own tests in tests/pair_bench.tcl, run on the
 schematic netlists. A planted capacitor of 2 % of Cgg on GA and then on GB, and
 a planted current of 1 % beside A and then beside B, must read with the right
 size and sign. Cgg from the AC run must agree within 1 % with a transient ramp
 on the gate.
+
+The mirror, switch and decap benches have theirs in
+tests/primitive_benches.tcl, also on the schematic netlists at tt 27 C.
+
+- A planted current of 2 % of IREF that bypasses the reference must lower the
+  mirror error by 2 points (within 0.2), and 2 % of N IREF added beside the
+  output must raise it by 2 points (within 0.01).
+- 500 ohm in series with D and 500 ohm with S inside a switch must raise its
+  on-resistance by 1 kohm within 2 %. Splitting the resistor keeps the mean
+  level of the switch, whose resistance moves by some 60 ohm per mV of level
+  on SKY130.
+- A planted 100 fF across a filler must raise its capacitance by 100 fF
+  within 0.5 fF.
+
+tests/test_primitive_opinions.py compares one bench figure of each kind with
+the gm/ID tables at tt 25 C. Each tolerance catches a factor of 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Tolerance
+     - SKY130 (bench, tables)
+     - SG13G2 (bench, tables)
+   * - mirror error
+     - 1:8 of 1 um, output 0.3 V above the reference's VGS, tables' 0.3 V / VA
+     - 30 %
+     - 5.60 %, 4.87 %
+     - 27.6 %, 25.7 %
+   * - switch resistance
+     - NMOS of 2 fingers of 1 um, level 0 V, against 1 / gds at VDS = 0
+     - 20 %
+     - 406.3 ohm, 387.3 ohm
+     - 348.6 ohm, 329.2 ohm
+   * - filler capacitance
+     - 2 um fingers, 3 by 2, against Cgg per um at VGS = VDD times the width
+     - 10 %
+     - 192.2 fF, 192.2 fF
+     - 308.3 fF, 308.3 fF

@@ -47,6 +47,7 @@ define_rule poly_to_diff        poly.4      0.075
 define_rule diff_ext_gate       poly.7      0.25
 define_rule diff_width          difftap.1   0.15
 define_rule diff_space          difftap.3   0.27
+define_rule gate_to_ptap        difftap.3   0.27   ;# the diffusion spacing holds for a gate too
 define_rule cont_size           licon.1     0.17
 define_rule cont_space          licon.2     0.17
 define_rule cont_to_gate        licon.11    0.055

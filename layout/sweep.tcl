@@ -1,9 +1,14 @@
 source [file join [file dirname [info script]] primitives pair.tcl]
 source [file join [file dirname [info script]] primitives ring.tcl]
+source [file join [file dirname [info script]] primitives mirror.tcl]
+source [file join [file dirname [info script]] primitives switch.tcl]
+source [file join [file dirname [info script]] primitives decap.tcl]
 source [file join [file dirname [info script]] pair_bench.tcl]
+source [file join [file dirname [info script]] primitive_benches.tcl]
 
 set kit [guapo::kit_of_technology [magic::tech name]]
 guapo::use_kit $kit
+source [file join $guapo::root design $kit sizes.tcl]
 set out [file join $guapo::root build layout $kit]
 set bench_dir [file join $guapo::root build benches $kit]
 file mkdir $out $bench_dir
@@ -116,8 +121,84 @@ foreach {kind type} $ring_kinds {
     }
 }
 
-# PAIR BENCH
+# MIRRORS
+# At the VCO's mirror length, from the kit's narrowest finger to the VCO's
+# own, up to the VCO's 1:2N with one reference finger. The mirrors of two
+# reference fingers share one diffusion with the output.
+set mirror_l $::mirror_l
+set vco_ratio [expr {$::mirror_output_fingers / $::mirror_reference_fingers}]
+set mirrors {}
+foreach type {nmos pmos} {
+    foreach w [list $w_min 1.0 $::mirror_w] {
+        foreach ratio [list 2 8 $vco_ratio] {
+            set name mirror_${type}_w[size_name $w]_r$ratio
+            mirror $kit $name $w $mirror_l 1 -type $type -ratio $ratio
+            write_cell $name
+            lappend mirrors $name $type $ratio $w
+        }
+    }
+    set name mirror_${type}_w1p00_f2_r4
+    mirror $kit $name 1.0 $mirror_l 2 -type $type -ratio 4
+    write_cell $name
+    lappend mirrors $name $type 4 2.0
+}
+
+# SWITCHES
+# At the kit's minimum length, the injection device's, from the narrowest
+# finger to the injection device's own.
+set switches {}
+foreach type {nmos pmos} {
+    foreach w [list $w_min 1.0 $::injection_w] {
+        foreach fingers {1 2 4} {
+            set name switch_${type}_w[size_name $w]_f$fingers
+            switch_device $kit $name $w $l_min $fingers -type $type
+            write_cell $name
+            lappend switches $name $type [expr {$w * $fingers}]
+        }
+    }
+}
+foreach {w fingers} [list $w_min 2 1.0 1 1.0 2 1.0 4 $::injection_w 2] {
+    set name switch_tgate_w[size_name $w]_f$fingers
+    switch_device $kit $name $w $l_min $fingers -type tgate
+    write_cell $name
+    lappend switches $name tgate [expr {$w * $fingers}]
+}
+
+# DECAP FILLERS
+# Square fingers of the VCO's size at 1, 2 and 4 fingers times 1, 2 and 4
+# rows, two fillers of 3.5 um fingers, one of 2 um fingers, and a box grown
+# past its smallest size, whose spare room is left empty.
+set decaps {}
+proc decap_cell {name box finger} {
+    global kit decaps
+    decap $kit $name {*}$box -w $finger -l $finger
+    write_cell $name
+    lappend decaps $name [expr {[lindex $box 0] * [lindex $box 1]}]
+}
+foreach fingers {1 2 4} {
+    foreach rows {1 2 4} {
+        decap_cell decap_l[size_name $::decap_l]_r${rows}_f$fingers \
+            [decap_box $kit $::decap_w $::decap_l $fingers $rows] $::decap_l
+    }
+}
+foreach {finger rows fingers} {3.5 1 1 3.5 3 2 2.0 2 3} {
+    decap_cell decap_l[size_name $finger]_r${rows}_f$fingers [decap_box $kit $finger $finger $fingers $rows] $finger
+}
+lassign [decap_box $kit $::decap_w $::decap_l 2 2] width height
+set box [list [format %.3f [expr {$width + 0.645}]] [format %.3f [expr {$height + 0.455}]]]
+decap_cell decap_[string map {. p} [join $box x]] $box $::decap_l
+
+# BENCHES
+# The mirrors' reference carries the VCO's density, half of IBIAS in one
+# reference finger of the VCO's mirror, at each end of the bias range.
 pair_bench_write [file join $bench_dir pairs.spice] $pairs
+set ends {}
+foreach {label ibias} [list min $::ibias_min max $::ibias_max] {
+    lappend ends $label [expr {$ibias / 2 / ($::mirror_w * $::mirror_reference_fingers)}]
+}
+mirror_bench_write [file join $bench_dir mirrors.spice] $mirrors $ends
+switch_bench_write [file join $bench_dir switches.spice] $switches
+decap_bench_write [file join $bench_dir decaps.spice] $decaps
 
 # CELL LIST
 set list [open [file join $out cells.txt] w]

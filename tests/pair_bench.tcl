@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout primitives common.tcl]
 source [file join $root layout pair_bench.tcl]
 source [file join $root tests harness.tcl]
+source [file join $root tests spice.tcl]
 
 set kit [lindex $argv 0]
 guapo::load_kit $kit
@@ -11,9 +12,8 @@ file mkdir $work
 harness_open [file join $work results.txt] $kit/bench
 set layouts [file join $root build layout $kit]
 
-# RUNNING NGSPICE
-# A deck is the bench body behind a header with the kit's typical models;
-# the figures come back as a list of name and value in printed order.
+# DECKS
+# A deck is the bench body behind a header with the kit's typical models.
 proc spice_header {title netlists} {
     set lines [list "* $title"]
     lappend lines ".lib [file join $::env(PDK_ROOT) [guapo::fact models]] [lindex [guapo::fact corners] 0]"
@@ -26,39 +26,6 @@ proc spice_header {title netlists} {
     return $lines
 }
 
-proc run_spice {folder text} {
-    file mkdir $folder
-    set init [open [file join $folder .spiceinit] w]
-    foreach line [guapo::fact spiceinit] {
-        puts $init [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $line]
-    }
-    puts $init "set num_threads=1"
-    close $init
-    set deck [open [file join $folder deck.spice] w]
-    puts $deck $text
-    close $deck
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.spice 2>@1} output options]
-    cd $here
-
-    # exit status and output of the last run
-    global spice_status spice_output
-    set spice_status 0
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        set spice_status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "[lindex $code 0]"}]
-    }
-    set spice_output $output
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$} [string trim $line] -> name value]} {
-            lappend figures $name $value
-        }
-    }
-    return $figures
-}
-
 proc run_bench {label pairs netlists} {
     global work
     set folder [file join $work $label]
@@ -68,17 +35,6 @@ proc run_bench {label pairs netlists} {
     set body [lrange [split [read $file] \n] 1 end]
     close $file
     return [run_spice $folder [join [concat [spice_header $label $netlists] $body] \n]]
-}
-
-# Values printed under NAME, in order.
-proc figure {figures name} {
-    set values {}
-    foreach {key value} $figures {
-        if {$key eq $name} {
-            lappend values $value
-        }
-    }
-    return $values
 }
 
 # PLANTED VARIANTS

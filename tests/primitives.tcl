@@ -1,6 +1,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout primitives pair.tcl]
 source [file join $root layout primitives ring.tcl]
+source [file join $root layout primitives mirror.tcl]
+source [file join $root layout primitives switch.tcl]
+source [file join $root layout primitives decap.tcl]
 
 set kit [guapo::kit_of_technology [magic::tech name]]
 guapo::use_kit $kit
@@ -44,10 +47,82 @@ expect_error unknown_option {*unknown option*} {pair $kit [fresh_name] 1.0 $l_mi
 expect_error unknown_type {*nmos or pmos*} {pair $kit [fresh_name] 1.0 $l_min 2 -type cmos}
 expect_error unknown_common {*S or D*} {pair $kit [fresh_name] 1.0 $l_min 2 -common G}
 
-# PAIR NETLIST AGAINST PARAMETERS AND EXTRACTION
+# MIRROR ARGUMENTS
+expect_error nokit_mirror {*unknown kit 'nokit'*} {mirror nokit [fresh_name] 1.0 0.5 1}
+expect_success mirror_at_minimum {mirror $kit [fresh_name] $w_min $l_min 1 -ratio 2}
+expect_error mirror_width_below_minimum {*below the kit minimum*} {mirror $kit [fresh_name] $below_w 0.5 1}
+expect_error mirror_length_below_minimum {*below the kit minimum*} {mirror $kit [fresh_name] 1.0 [guapo::microns [expr {[guapo::rule l_min] - 1}]] 1}
+expect_error mirror_width_not_a_number {*must be a number*} {mirror $kit [fresh_name] wide 0.5 1}
+expect_error mirror_fingers_not_a_number {*integer*} {mirror $kit [fresh_name] 1.0 0.5 one}
+expect_error mirror_ratio_not_a_number {*integer*} {mirror $kit [fresh_name] 1.0 0.5 1 -ratio many}
+expect_error mirror_ratio_off_centre {*cannot be split evenly*} {mirror $kit [fresh_name] 1.0 0.5 1 -ratio 3}
+expect_success mirror_odd_ratio_even_reference {mirror $kit [fresh_name] 1.0 0.5 2 -ratio 3}
+expect_error mirror_ratio_zero {*at least 1*} {mirror $kit [fresh_name] 1.0 0.5 2 -ratio 0}
+expect_error mirror_no_fingers {*at least 1*} {mirror $kit [fresh_name] 1.0 0.5 0}
+expect_error mirror_unknown_type {*nmos or pmos*} {mirror $kit [fresh_name] 1.0 0.5 1 -type tgate}
+expect_error mirror_unknown_option {*unknown option*} {mirror $kit [fresh_name] 1.0 0.5 1 -dummies 0}
+
+# SWITCH ARGUMENTS
+expect_error nokit_switch {*unknown kit 'nokit'*} {switch_device nokit [fresh_name] 1.0 0.5 1}
+expect_success switch_at_minimum {switch_device $kit [fresh_name] $w_min $l_min 1}
+expect_error switch_width_below_minimum {*below the kit minimum*} {switch_device $kit [fresh_name] $below_w $l_min 1}
+expect_error switch_length_below_minimum {*below the kit minimum*} {switch_device $kit [fresh_name] 1.0 [guapo::microns [expr {[guapo::rule l_min] - 1}]] 1}
+expect_error switch_length_not_a_number {*must be a number*} {switch_device $kit [fresh_name] 1.0 short 1}
+expect_error switch_width_off_grid {*not on the*grid*} {switch_device $kit [fresh_name] 1.0012 $l_min 1}
+expect_error switch_no_fingers {*at least 1*} {switch_device $kit [fresh_name] 1.0 $l_min 0}
+expect_error switch_unknown_type {*nmos or pmos or tgate*} {switch_device $kit [fresh_name] 1.0 $l_min 1 -type cmos}
+expect_error tgate_width_below_minimum {*below the kit minimum*} {switch_device $kit [fresh_name] $below_w $l_min 1 -type tgate}
+
+# DECAP ARGUMENTS
+lassign [decap_box $kit 2.0 2.0 1 1] smallest_w smallest_h
+expect_error nokit_decap {*unknown kit 'nokit'*} {decap nokit [fresh_name] 10.0 10.0}
+expect_error nokit_decap_box {*unknown kit 'nokit'*} {decap_box nokit 5.0 5.0 1 1}
+expect_success decap_at_smallest_box {decap $kit [fresh_name] $smallest_w $smallest_h -w 2.0 -l 2.0}
+expect_error decap_box_too_narrow {*smaller than the smallest box*} {decap $kit [fresh_name] [guapo::microns [expr {[guapo::grid_units $smallest_w] - 1}]] $smallest_h -w 2.0 -l 2.0}
+expect_error decap_box_too_low {*smaller than the smallest box*} {decap $kit [fresh_name] $smallest_w [guapo::microns [expr {[guapo::grid_units $smallest_h] - 1}]] -w 2.0 -l 2.0}
+expect_error decap_finger_below_minimum {*below the kit minimum*} {decap $kit [fresh_name] 10.0 10.0 -w $below_w}
+expect_error decap_length_below_minimum {*below the kit minimum*} {decap $kit [fresh_name] 10.0 10.0 -l [guapo::microns [expr {[guapo::rule l_min] - 1}]]}
+expect_error decap_box_not_a_number {*must be a number*} {decap $kit [fresh_name] wide 10.0}
+expect_error decap_box_off_grid {*not on the*grid*} {decap $kit [fresh_name] 10.0012 10.0}
+expect_error decap_unknown_option {*unknown option*} {decap $kit [fresh_name] 10.0 10.0 -fingers 4}
+expect_error decap_box_no_rows {*at least 1*} {decap_box $kit 5.0 5.0 2 0}
+
+# NETLISTS AGAINST PARAMETERS AND EXTRACTION
 proc device_lines {path} {
     set file [open $path]
     set lines [lsearch -all -inline -regexp [split [read $file] \n] {^[Xx]}]
+    close $file
+    return $lines
+}
+
+# Flat device count of a cell as Magic extracts it.
+proc extracted_lines {name} {
+    global work
+    set here [pwd]
+    set extraction [file join $work extraction_$name]
+    file mkdir $extraction
+    cd $extraction
+    magic::load $name -silent
+    magic::extract all
+    magic::ext2spice lvs
+    magic::ext2spice hierarchy off
+    magic::ext2spice -o extracted.spice
+    cd $here
+    return [device_lines [file join $extraction extracted.spice]]
+}
+
+# Lines of subcircuit NAME only, in a file that may hold several.
+proc subckt_lines {path name} {
+    set file [open $path]
+    set lines {}
+    set inside 0
+    foreach line [split [read $file] \n] {
+        if {[lindex $line 0] eq ".subckt"} {
+            set inside [expr {[lindex $line 1] eq $name}]
+        } elseif {$inside && [regexp {^[Xx]} $line]} {
+            lappend lines $line
+        }
+    }
     close $file
     return $lines
 }
@@ -64,18 +139,61 @@ foreach {fingers dummies common} {4 1 S 2 0 S 4 1 D 6 1 D} {
         set count [llength [lsearch -all -regexp $written "^X$device\[0-9\]+ "]]
         expect_equal ${case}_fingers_$device $fingers $count
     }
+    expect_equal ${case}_extracted_count [llength $written] [llength [extracted_lines $name]]
+}
 
-    set here [pwd]
-    set extraction [file join $work extraction_$name]
-    file mkdir $extraction
-    cd $extraction
-    magic::load $name -silent
-    magic::extract all
-    magic::ext2spice lvs
-    magic::ext2spice -o extracted.spice
-    cd $here
-    set extracted [device_lines [file join $extraction extracted.spice]]
-    expect_equal ${case}_extracted_count [llength $written] [llength $extracted]
+foreach {fingers ratio type} {1 2 nmos 1 8 pmos 2 4 nmos 2 3 pmos 3 2 nmos} {
+    set name [fresh_name]
+    set case mirror_f${fingers}_r${ratio}_$type
+    mirror $kit $name 1.0 0.5 $fingers -ratio $ratio -type $type
+    set written [device_lines [file join $work $name.spice]]
+    expect_equal ${case}_written_count [expr {$fingers * (1 + $ratio) + 2}] [llength $written]
+    expect_equal ${case}_reference [expr {$fingers}] [llength [lsearch -all -regexp $written {^XR[0-9]+ REF REF S B }]]
+    expect_equal ${case}_output [expr {$fingers * $ratio}] [llength [lsearch -all -regexp $written {^XO[0-9]+ OUT REF S B }]]
+    expect_equal ${case}_dummies 2 [llength [lsearch -all -regexp $written {^XD[0-9]+ (S|OUT) B (S|OUT) B }]]
+    expect_equal ${case}_extracted_count [llength $written] [llength [extracted_lines $name]]
+}
+
+foreach {fingers type} {1 nmos 2 pmos 4 nmos 3 tgate} {
+    set name [fresh_name]
+    set case switch_f${fingers}_$type
+    switch_device $kit $name 1.0 $l_min $fingers -type $type
+    set path [file join $work $name.spice]
+    if {$type eq "tgate"} {
+        expect_equal ${case}_top [list "X1 D GN S BN ${name}_nmos" "X2 D GP S BP ${name}_pmos"] [subckt_lines $path $name]
+        set written [concat [subckt_lines $path ${name}_nmos] [subckt_lines $path ${name}_pmos]]
+        set expected [expr {2 * $fingers}]
+    } else {
+        set written [device_lines $path]
+        set expected $fingers
+    }
+    expect_equal ${case}_written_count $expected [llength $written]
+    expect_equal ${case}_one_net_per_pin $expected [llength [lsearch -all -regexp $written {^XM[0-9]+ D G S B }]]
+    expect_equal ${case}_extracted_count $expected [llength [extracted_lines $name]]
+}
+
+proc read_sizes {path} {
+    set file [open $path]
+    set sizes [read $file]
+    close $file
+    return [string trim $sizes]
+}
+
+foreach {finger fingers rows} {2.0 3 2 5.0 1 1 3.5 2 3} {
+    set name [fresh_name]
+    set case decap_f${fingers}_r$rows
+    set drawn [decap $kit $name {*}[decap_box $kit $finger $finger $fingers $rows] -w $finger -l $finger]
+    expect_equal ${case}_drawn "$fingers $rows" [list [dict get $drawn fingers] [dict get $drawn count]]
+    set written [device_lines [file join $work $name.spice]]
+    expect_equal ${case}_written_count [expr {$fingers * $rows}] [llength $written]
+    set size_text [format [guapo::fact size_format] [format %.3f $finger] [format %.3f $finger]]
+    expect_equal ${case}_one_net_per_pin [llength $written] [llength [lsearch -all -regexp $written "^XD\[0-9\]+ VSS VDD VSS VSS .* $size_text\$"]]
+    expect_equal ${case}_sizes_file [format "decap_w %.3f\ndecap_l %.3f\ndecap_fingers %d\ndecap_count %d" $finger $finger $fingers $rows] \
+        [read_sizes [file join $work $name.txt]]
+    expect_equal ${case}_extracted_count [llength $written] [llength [extracted_lines $name]]
+    set box [guapo::cell_box $name]
+    expect_equal ${case}_fills_its_box [lmap value [decap_box $kit $finger $finger $fingers $rows] {guapo::grid_units $value}] \
+        [list [expr {[lindex $box 2] - [lindex $box 0]}] [expr {[lindex $box 3] - [lindex $box 1]}]]
 }
 
 # RINGS
@@ -120,6 +238,43 @@ set name [fresh_name]
 ring $kit $name substrate 2.0 2.0
 expect_equal ring_netlist_ports ".subckt $name VSS" [lindex [split [read [set file [open [file join $work $name.spice]]]] \n] 0]
 close $file
+
+# VCO SIZES IN THE SWEEP
+# The sweep must hold the tail mirror and injection device that the sizes
+# file asks for, at its sizes.
+source [file join $root design $kit sizes.tcl]
+proc size_name {microns} {
+    return [string map {. p} [format %.2f $microns]]
+}
+set layouts [file join $root build layout $kit]
+set size_text [format [guapo::fact size_format] [format %.3f $::mirror_w] [format %.3f $::mirror_l]]
+set name mirror_nmos_w[size_name $::mirror_w]_r[expr {$::mirror_output_fingers / $::mirror_reference_fingers}]
+set path [file join $layouts $name.spice]
+if {[file exists $path]} {
+    set written [device_lines $path]
+    expect_equal vco_mirror_reference $::mirror_reference_fingers [llength [lsearch -all -regexp $written "^XR\[0-9\]+ REF REF S B .* $size_text\$"]]
+    expect_equal vco_mirror_output $::mirror_output_fingers [llength [lsearch -all -regexp $written "^XO\[0-9\]+ OUT REF S B .* $size_text\$"]]
+} else {
+    record vco_mirror_in_sweep 0 "(no $path)"
+}
+set size_text [format [guapo::fact size_format] [format %.3f $::injection_w] [format %.3f $::injection_l]]
+set name switch_${::injection_type}_w[size_name $::injection_w]_f$::injection_fingers
+set path [file join $layouts $name.spice]
+if {[file exists $path]} {
+    set written [device_lines $path]
+    expect_equal vco_injection_switch $::injection_fingers [llength [lsearch -all -regexp $written "^XM\[0-9\]+ D G S B [guapo::fact $::injection_type] $size_text\$"]]
+} else {
+    record vco_injection_switch_in_sweep 0 "(no $path)"
+}
+
+set name decap_l[size_name $::decap_l]_r${::decap_count}_f$::decap_fingers
+set path [file join $layouts $name.txt]
+if {[file exists $path]} {
+    expect_equal vco_decap [format "decap_w %.3f\ndecap_l %.3f\ndecap_fingers %d\ndecap_count %d" $::decap_w $::decap_l $::decap_fingers $::decap_count] \
+        [read_sizes $path]
+} else {
+    record vco_decap_in_sweep 0 "(no $path)"
+}
 
 # SWEEP AGAINST SIGN-OFF CONFIGURATION
 proc toml_cells {path} {

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] row.tcl]
 
 # Common-centroid pair, gates in ABBA order along x. The strips between an
 # A and a B gate carry the common net (S, or D with -common D); the other
@@ -238,95 +238,10 @@ proc pair {kit name w l fingers args} {
     guapo::pin GB metal1 {*}$pad_b
 
     # BODY TAPS AND DUMMY TIES
-    set tap_encl [guapo::rule tap_encl_cont]
-    set tap_encl_end [guapo::rule tap_encl_cont_end]
-    set tap_width [expr {max($cont + 2 * $tap_encl, [guapo::rule diff_width])}]
-    set tap_y0 [expr {min(0, ($width - $cont) / 2 - $tap_encl_end)}]
-    set tap_y1 [expr {max($width, ($width + $cont) / 2 + $tap_encl_end)}]
-    set short [expr {[guapo::tap_length_min $tap_width] - ($tap_y1 - $tap_y0)}]
-    if {$short > 0} {
-        set tap_y0 [expr {$tap_y0 - ($short + 1) / 2}]
-        set tap_y1 [expr {$tap_y1 + ($short + 1) / 2}]
-    }
-    set gap [guapo::rule diff_space]
-    if {$type eq "nmos"} {
-        set tap ptap
-        set tap_contact ptap_contact
-    } else {
-        set tap ntap
-        set tap_contact ntap_contact
-    }
-    set tap_boxes {}
-    foreach side {left right} {
-        if {$side eq "left"} {
-            set x1 [expr {-$gap}]
-            set x0 [expr {$x1 - $tap_width}]
-        } else {
-            set x0 [expr {$row_end + $gap}]
-            set x1 [expr {$x0 + $tap_width}]
-        }
-        lappend tap_boxes [list $x0 $tap_y0 $x1 $tap_y1]
-        guapo::paint $tap $x0 $tap_y0 $x1 $tap_y1
-        set cx0 [expr {$x0 + ($tap_width - $cont) / 2}]
-        set cx1 [expr {$cx0 + $cont}]
-        set cy0 [expr {$tap_y0 + $tap_encl_end}]
-        set cy1 [expr {$tap_y1 - $tap_encl_end}]
-        guapo::contact_stack $tap_contact $cx0 $cy0 $cx1 $cy1
-        set m1_extension [guapo::rule m1_encl_cont]
-        set m1_end [guapo::rule m1_encl_cont_end]
-        set m1_box [list [expr {$cx0 - $m1_extension}] [expr {$cy0 - $m1_end}] [expr {$cx1 + $m1_extension}] [expr {$cy1 + $m1_end}]]
-        if {$dummies} {
-            # tie the dummy gate to the body at both ends, through poly
-            # stubs above and below the tap, to keep the row symmetric
-            set clearance [expr {max([guapo::rule pcont_to_diff], [guapo::rule pcont_to_ptap])}]
-            set top_y0 [expr {max($width, $tap_y1) + $clearance}]
-            set bottom_y0 [expr {min(0, $tap_y0) - $clearance - $cont}]
-            set dummy [expr {$side eq "left" ? 0 : $count - 1}]
-            if {$side eq "left"} {
-                set stub_x0 $cx0
-                set stub_x1 [expr {$gate_x($dummy) + $length}]
-            } else {
-                set stub_x0 $gate_x($dummy)
-                set stub_x1 $cx1
-            }
-            set encl [guapo::rule poly_encl_cont]
-            foreach tie_y0 [list $top_y0 $bottom_y0] {
-                set tie_pad [guapo::poly_contact $cx0 $tie_y0]
-                guapo::paint poly $stub_x0 [expr {$tie_y0 - $encl}] $stub_x1 [expr {$tie_y0 + $cont + $encl}]
-            }
-            guapo::paint poly $gate_x($dummy) [expr {$bottom_y0 - $encl}] [expr {$gate_x($dummy) + $length}] [expr {$top_y0 + $cont + $encl}]
-            if {[guapo::has_layer local]} {
-                guapo::paint local $cx0 $bottom_y0 $cx1 [expr {$top_y0 + $cont}]
-            }
-            set pad [guapo::metal1_pad_extension]
-            lset m1_box 1 [expr {$bottom_y0 - $pad}]
-            lset m1_box 3 [expr {$top_y0 + $cont + $pad}]
-        }
-        guapo::paint metal1 {*}$m1_box
-        if {$side eq "left"} {
-            guapo::pin B metal1 {*}$m1_box
-        } else {
-            guapo::label B metal1 {*}$m1_box
-        }
-    }
-
-    # WELL
-    if {$type eq "pmos"} {
-        set encl_diff [guapo::rule nwell_encl_pdiff]
-        set encl_tap [guapo::rule nwell_encl_ntap]
-        set left [lindex $tap_boxes 0 0]
-        set right [lindex $tap_boxes 1 2]
-        set x0 [expr {$left - $encl_tap}]
-        set x1 [expr {$right + $encl_tap}]
-        set y0 [expr {min(-$encl_diff, $tap_y0 - $encl_tap)}]
-        set y1 [expr {max($width + $encl_diff, $tap_y1 + $encl_tap)}]
-        set short [expr {[guapo::rule nwell_width] - ($y1 - $y0)}]
-        if {$short > 0} {
-            set y0 [expr {$y0 - ($short + 1) / 2}]
-            set y1 [expr {$y1 + ($short + 1) / 2}]
-        }
-        guapo::paint nwell $x0 $y0 $x1 $y1
-    }
+    set dummy_x [expr {$dummies ? [list $gate_x(0) $gate_x([expr {$count - 1}])] : {}}]
+    set taps [guapo::row_taps $type $width $row_end $length $dummy_x]
+    guapo::pin B metal1 {*}[lindex $taps 0]
+    guapo::label B metal1 {*}[lindex $taps 1]
 
     # NETLIST
     set model [guapo::fact $type]

@@ -1,0 +1,48 @@
+# RUNNING NGSPICE
+# One run of the deck TEXT in FOLDER with the kit's .spiceinit and one
+# thread. The figures come back as a list of name and value in printed
+# order, and the exit status and output stay in spice_status and
+# spice_output.
+proc run_spice {folder text} {
+    file mkdir $folder
+    set init [open [file join $folder .spiceinit] w]
+    foreach line [guapo::fact spiceinit] {
+        puts $init [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $line]
+    }
+    puts $init "set num_threads=1"
+    close $init
+    set deck [open [file join $folder deck.spice] w]
+    puts $deck $text
+    close $deck
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.spice 2>@1} output options]
+    cd $here
+
+    # exit status and output of the last run
+    global spice_status spice_output
+    set spice_status 0
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set spice_status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "[lindex $code 0]"}]
+    }
+    set spice_output $output
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$} [string trim $line] -> name value]} {
+            lappend figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Values printed under NAME, in order.
+proc figure {figures name} {
+    set values {}
+    foreach {key value} $figures {
+        if {$key eq $name} {
+            lappend values $value
+        }
+    }
+    return $values
+}

@@ -1,6 +1,6 @@
 # GUAPO
 
-GUAPO is a library of Magic Tcl layout primitives for matched analog devices: a common-centroid pair, a current mirror with end dummies, a multi-finger switch, guard rings and a MOS decap filler. Each primitive draws its cell on the kit grid and writes its own SPICE netlist. The pair and the guard rings exist and are signed off alone over a sweep of sizes on both kits. The mirror, the switch and the decap filler are not written yet.
+GUAPO is a library of Magic Tcl layout primitives for matched analog devices: a common-centroid pair, a current mirror with end dummies, a multi-finger switch, guard rings and a MOS decap filler. Each primitive draws its cell on the kit grid and writes its own SPICE netlist. All five exist and are checked alone over a sweep of sizes on both kits (doc/primitives.rst). The SG13G2 sweep is signed off. On SKY130 the NMOS switches miss their on-resistance row at ss 45 C, which signoff/pending lists.
 
 The library is proven on a two-cell quadrature ring VCO (Maneatis delay cells, tuned by tail bias current, with an injection-current port) for the 401-406 MHz MedRadio band. The same VCO is built on two kits, SKY130 at 1.8 V and SG13G2 at 1.2 V, each with its own schematics, sizes, benches and layout drawn only from the primitives. The VCO is to be signed off after Magic RC extraction. Its schematics, sizes and proof bench exist on both kits, and its layout, its sign-off benches and its views do not yet. Everything not built yet is listed in signoff/pending.
 
