@@ -172,11 +172,12 @@ foreach {fingers type} {1 nmos 2 pmos 4 nmos 3 tgate} {
     expect_equal ${case}_extracted_count $expected [llength [extracted_lines $name]]
 }
 
+# A filler's sizes file as one line, its lines apart by semicolons.
 proc read_sizes {path} {
     set file [open $path]
     set sizes [read $file]
     close $file
-    return [string trim $sizes]
+    return [join [split [string trim $sizes] \n] "; "]
 }
 
 foreach {finger fingers rows} {2.0 3 2 5.0 1 1 3.5 2 3} {
@@ -188,7 +189,7 @@ foreach {finger fingers rows} {2.0 3 2 5.0 1 1 3.5 2 3} {
     expect_equal ${case}_written_count [expr {$fingers * $rows}] [llength $written]
     set size_text [format [guapo::fact size_format] [format %.3f $finger] [format %.3f $finger]]
     expect_equal ${case}_one_net_per_pin [llength $written] [llength [lsearch -all -regexp $written "^XD\[0-9\]+ VSS VDD VSS VSS .* $size_text\$"]]
-    expect_equal ${case}_sizes_file [format "decap_w %.3f\ndecap_l %.3f\ndecap_fingers %d\ndecap_count %d" $finger $finger $fingers $rows] \
+    expect_equal ${case}_sizes_file [format "decap_w %.3f; decap_l %.3f; decap_fingers %d; decap_count %d" $finger $finger $fingers $rows] \
         [read_sizes [file join $work $name.txt]]
     expect_equal ${case}_extracted_count [llength $written] [llength [extracted_lines $name]]
     set box [guapo::cell_box $name]
@@ -270,7 +271,7 @@ if {[file exists $path]} {
 set name decap_l[size_name $::decap_l]_r${::decap_count}_f$::decap_fingers
 set path [file join $layouts $name.txt]
 if {[file exists $path]} {
-    expect_equal vco_decap [format "decap_w %.3f\ndecap_l %.3f\ndecap_fingers %d\ndecap_count %d" $::decap_w $::decap_l $::decap_fingers $::decap_count] \
+    expect_equal vco_decap [format "decap_w %.3f; decap_l %.3f; decap_fingers %d; decap_count %d" $::decap_w $::decap_l $::decap_fingers $::decap_count] \
         [read_sizes $path]
 } else {
     record vco_decap_in_sweep 0 "(no $path)"

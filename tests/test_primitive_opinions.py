@@ -167,3 +167,10 @@ def test_missing_figure_fails(tmp_path):
     with pytest.raises(characterize.CharacterizationError, match="printed no ratio_error_pct"):
         characterize.simulate("sky130", "* no figure\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n",
                               tmp_path, ["ratio_error_pct"])
+
+
+@pytest.mark.parametrize("value,message", [("nan", "not a finite number"), ("1.2.3", "is not a number")])
+def test_garbled_figure_fails(tmp_path, value, message):
+    deck = f"* garbled figure\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"ratio_error_pct = {value}\"\n.endc\n.end\n"
+    with pytest.raises(characterize.CharacterizationError, match=message):
+        characterize.simulate("sky130", deck, tmp_path, ["ratio_error_pct"])
