@@ -169,24 +169,24 @@ foreach {w fingers} [list $w_min 2 1.0 1 1.0 2 1.0 4 $::injection_w 2] {
 # rows, two fillers of 3.5 um fingers, one of 2 um fingers, and a box grown
 # past its smallest size, whose spare room is left empty.
 set decaps {}
-proc decap_cell {name box finger} {
+proc decap_cell {name box w l} {
     global kit decaps
-    decap $kit $name {*}$box -w $finger -l $finger
+    decap $kit $name {*}$box -w $w -l $l
     write_cell $name
     lappend decaps $name [expr {[lindex $box 0] * [lindex $box 1]}]
 }
 foreach fingers {1 2 4} {
     foreach rows {1 2 4} {
         decap_cell decap_l[size_name $::decap_l]_r${rows}_f$fingers \
-            [decap_box $kit $::decap_w $::decap_l $fingers $rows] $::decap_l
+            [decap_box $kit $::decap_w $::decap_l $fingers $rows] $::decap_w $::decap_l
     }
 }
 foreach {finger rows fingers} {3.5 1 1 3.5 3 2 2.0 2 3} {
-    decap_cell decap_l[size_name $finger]_r${rows}_f$fingers [decap_box $kit $finger $finger $fingers $rows] $finger
+    decap_cell decap_l[size_name $finger]_r${rows}_f$fingers [decap_box $kit $finger $finger $fingers $rows] $finger $finger
 }
 lassign [decap_box $kit $::decap_w $::decap_l 2 2] width height
 set box [list [format %.3f [expr {$width + 0.645}]] [format %.3f [expr {$height + 0.455}]]]
-decap_cell decap_[string map {. p} [join $box x]] $box $::decap_l
+decap_cell decap_[string map {. p} [join $box x]] $box $::decap_w $::decap_l
 
 # BENCHES
 # The mirrors' reference carries the VCO's density, half of IBIAS in one

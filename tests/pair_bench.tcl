@@ -12,20 +12,6 @@ file mkdir $work
 harness_open [file join $work results.txt] $kit/bench
 set layouts [file join $root build layout $kit]
 
-# DECKS
-# A deck is the bench body behind a header with the kit's typical models.
-proc spice_header {title netlists} {
-    set lines [list "* $title"]
-    lappend lines ".lib [file join $::env(PDK_ROOT) [guapo::fact models]] [lindex [guapo::fact corners] 0]"
-    lappend lines ".param vdd=[guapo::fact vdd]"
-    lappend lines ".temp 27"
-    lappend lines ".options reltol=1e-4"
-    foreach netlist $netlists {
-        lappend lines ".include $netlist"
-    }
-    return $lines
-}
-
 proc run_bench {label pairs netlists} {
     global work
     set folder [file join $work $label]

@@ -31,28 +31,10 @@ foreach label {min max} {
 }
 interp delete $sizes
 
-# DECKS
-# A deck is the bench body behind a header with the kit's typical models
-# and the corner's parameters.
-proc spice_header {title netlists} {
-    global corner_params
-    set lines [list "* $title"]
-    lappend lines ".lib [file join $::env(PDK_ROOT) [guapo::fact models]] [lindex [guapo::fact corners] 0]"
-    lappend lines ".param vdd=[guapo::fact vdd]"
-    dict for {name value} $corner_params {
-        lappend lines ".param $name=$value"
-    }
-    lappend lines ".temp 27"
-    lappend lines ".options reltol=1e-4"
-    foreach netlist $netlists {
-        lappend lines ".include $netlist"
-    }
-    return $lines
-}
-
-# WRITE is a writer and its lists after the path.
+# WRITE is a writer and its lists after the path. The header carries the
+# corner's parameters.
 proc run_bench {label write netlists} {
-    global work
+    global work corner_params
     set folder [file join $work $label]
     file mkdir $folder
     set path [file join $folder bench.spice]
@@ -60,7 +42,7 @@ proc run_bench {label write netlists} {
     set file [open $path]
     set body [lrange [split [read $file] \n] 1 end]
     close $file
-    return [run_spice $folder [join [concat [spice_header $label $netlists] $body] \n]]
+    return [run_spice $folder [join [concat [spice_header $label $netlists $corner_params] $body] \n]]
 }
 
 # A text where either is no number, which expect_near records as such.

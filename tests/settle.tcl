@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
+source [file join $root tests spice.tcl]
 
 set cases [file join $root tests cases settle]
 set work [file join $root build tests settle]
@@ -57,16 +58,6 @@ proc expect_refused {name message} {
     record ${name}_exit_status [expr {$status eq "1"}] "(exit status $status)"
     record ${name}_names_input [string match "*error: $message*" $output] "(no error line '$message')"
     record ${name}_prints_no_figure [expr {[parse_figures $output] eq {}}] "(printed [parse_figures $output])"
-}
-
-proc parse_figures {output} {
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$} [string trim $line] -> name value]} {
-            lappend figures $name $value
-        }
-    }
-    return $figures
 }
 
 # READING VALUES

@@ -1,3 +1,21 @@
+# DECKS
+# A bench body goes behind a header with the kit's typical models at 27 C,
+# with PARAMS as name and value for the deck's own parameters.
+proc spice_header {title netlists {params {}}} {
+    set lines [list "* $title"]
+    lappend lines ".lib [file join $::env(PDK_ROOT) [guapo::fact models]] [lindex [guapo::fact corners] 0]"
+    lappend lines ".param vdd=[guapo::fact vdd]"
+    dict for {name value} $params {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines ".temp 27"
+    lappend lines ".options reltol=1e-4"
+    foreach netlist $netlists {
+        lappend lines ".include $netlist"
+    }
+    return $lines
+}
+
 # RUNNING NGSPICE
 # One run of the deck TEXT in FOLDER with the kit's .spiceinit and one
 # thread. The figures come back as a list of name and value in printed
@@ -27,6 +45,11 @@ proc run_spice {folder text} {
         set spice_status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "[lindex $code 0]"}]
     }
     set spice_output $output
+    return [parse_figures $output]
+}
+
+# Name and value of every "name = value" line, in printed order.
+proc parse_figures {output} {
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$} [string trim $line] -> name value]} {

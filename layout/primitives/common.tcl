@@ -160,6 +160,32 @@ proc guapo::check_integer {what value} {
     }
 }
 
+# A device's width and length in grid units, each a number on the grid and
+# at least the kit minimum. The names are those of the caller's arguments.
+proc guapo::device_size {w_name w l_name l} {
+    check_number $w_name $w
+    check_number $l_name $l
+    set width [grid_units $w]
+    set length [grid_units $l]
+    if {$width < [rule w_min]} {
+        error "$w_name $w um is below the kit minimum of [microns [rule w_min]] um ([rulename w_min])"
+    }
+    if {$length < [rule l_min]} {
+        error "$l_name $l um is below the kit minimum of [microns [rule l_min]] um ([rulename l_min])"
+    }
+    return [list $width $length]
+}
+
+# The span from LOW to HIGH, grown evenly to at least LENGTH.
+proc guapo::grow {low high length} {
+    set short [expr {$length - ($high - $low)}]
+    if {$short > 0} {
+        set low [expr {$low - ($short + 1) / 2}]
+        set high [expr {$high + ($short + 1) / 2}]
+    }
+    return [list $low $high]
+}
+
 # DRAWING
 
 # The port list fixes the port numbers of the pins drawn later.
@@ -286,6 +312,15 @@ proc guapo::tap_length_min {width} {
 # drawn either as the cut alone or with its metal enclosure.
 proc guapo::via1_at {x0 y0 x1 y1} {
     paint via1 $x0 $y0 $x1 $y1
+}
+
+# Width of a drawn via1 and how far metal1 must run past it at a strip's end.
+proc guapo::via1_sizes {} {
+    set via [rule via1_size]
+    if {[fact via1_drawn_with_enclosure]} {
+        return [list [expr {$via + 2 * [rule m1_encl_via1]}] [expr {[rule m1_encl_via1_end] - [rule m1_encl_via1]}]]
+    }
+    return [list $via [rule m1_encl_via1_end]]
 }
 
 # NETLIST

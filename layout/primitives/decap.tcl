@@ -2,17 +2,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Finger width and gate length in grid units, checked against the kit.
 proc decap_finger {w l} {
-    guapo::check_number "finger width -w" $w
-    guapo::check_number "gate length -l" $l
-    set width [guapo::grid_units $w]
-    set length [guapo::grid_units $l]
-    if {$width < [guapo::rule w_min]} {
-        error "finger width -w $w um is below the kit minimum of [guapo::microns [guapo::rule w_min]] um ([guapo::rulename w_min])"
-    }
-    if {$length < [guapo::rule l_min]} {
-        error "gate length -l $l um is below the kit minimum of [guapo::microns [guapo::rule l_min]] um ([guapo::rulename l_min])"
-    }
-    return [list $width $length]
+    return [guapo::device_size "finger width -w" $w "gate length -l" $l]
 }
 
 # Placement of ROWS devices of FINGERS fingers each, in grid units. Every

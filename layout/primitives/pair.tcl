@@ -13,8 +13,7 @@ proc pair {kit name w l fingers args} {
     set dummies [dict get $option dummies]
 
     # CHECKS
-    guapo::check_number W $w
-    guapo::check_number L $l
+    lassign [guapo::device_size W $w L $l] width length
     guapo::check_integer FINGERS $fingers
     if {$type ni {nmos pmos}} {
         error "type must be nmos or pmos, got '$type'"
@@ -27,14 +26,6 @@ proc pair {kit name w l fingers args} {
     }
     if {$fingers < 2 || $fingers % 2} {
         error "FINGERS must be even and at least 2 for ABBA order, got $fingers"
-    }
-    set width [guapo::grid_units $w]
-    set length [guapo::grid_units $l]
-    if {$width < [guapo::rule w_min]} {
-        error "W $w um is below the kit minimum of [guapo::microns [guapo::rule w_min]] um ([guapo::rulename w_min])"
-    }
-    if {$length < [guapo::rule l_min]} {
-        error "L $l um is below the kit minimum of [guapo::microns [guapo::rule l_min]] um ([guapo::rulename l_min])"
     }
 
     # NETS
@@ -97,14 +88,7 @@ proc pair {kit name w l fingers args} {
     set m2_space [guapo::rule m2_space]
     set poly_space [guapo::rule poly_space]
     set endcap [guapo::rule poly_endcap]
-    set via [guapo::rule via1_size]
-    if {[guapo::fact via1_drawn_with_enclosure]} {
-        set via_drawn [expr {$via + 2 * [guapo::rule m1_encl_via1]}]
-        set via_end [expr {[guapo::rule m1_encl_via1_end] - [guapo::rule m1_encl_via1]}]
-    } else {
-        set via_drawn $via
-        set via_end [guapo::rule m1_encl_via1_end]
-    }
+    lassign [guapo::via1_sizes] via_drawn via_end
     set bus [expr {max($via_drawn, [guapo::rule m2_width])}]
 
     # X PLACEMENT
@@ -205,12 +189,7 @@ proc pair {kit name w l fingers args} {
     foreach kind {common A B} {
         set left [expr {[tcl::mathfunc::min {*}$span($kind)] - $via_end}]
         set right [expr {[tcl::mathfunc::max {*}$span($kind)] + $via_end}]
-        set short [expr {$bus_length_min - ($right - $left)}]
-        if {$short > 0} {
-            set left [expr {$left - ($short + 1) / 2}]
-            set right [expr {$right + ($short + 1) / 2}]
-        }
-        set bus_box($kind) [list $left $right]
+        set bus_box($kind) [guapo::grow $left $right $bus_length_min]
     }
     lassign $bus_box(common) left right
     guapo::paint metal2 $left $bus1_y0 $right $bus1_y1

@@ -48,14 +48,7 @@ proc guapo::device_row {type width length gates strips buses gate_net} {
     set m2_space [guapo::rule m2_space]
     set poly_space [guapo::rule poly_space]
     set endcap [guapo::rule poly_endcap]
-    set via [guapo::rule via1_size]
-    if {[guapo::fact via1_drawn_with_enclosure]} {
-        set via_drawn [expr {$via + 2 * [guapo::rule m1_encl_via1]}]
-        set via_end [expr {[guapo::rule m1_encl_via1_end] - [guapo::rule m1_encl_via1]}]
-    } else {
-        set via_drawn $via
-        set via_end [guapo::rule m1_encl_via1_end]
-    }
+    lassign [guapo::via1_sizes] via_drawn via_end
     set bus [expr {max($via_drawn, [guapo::rule m2_width])}]
     set m1_width [expr {max($via_drawn, $cont + 2 * [guapo::rule m1_encl_cont], [guapo::rule m1_width])}]
     set end_strip [expr {max($cont_to_gate + $cont + $diff_encl_end, [guapo::rule diff_ext_gate])}]
@@ -203,11 +196,7 @@ proc guapo::device_row {type width length gates strips buses gate_net} {
         }
         set left [expr {[tcl::mathfunc::min {*}$span($net)] - $via_end}]
         set right [expr {[tcl::mathfunc::max {*}$span($net)] + $via_end}]
-        set short [expr {$bus_length_min - ($right - $left)}]
-        if {$short > 0} {
-            set left [expr {$left - ($short + 1) / 2}]
-            set right [expr {$right + ($short + 1) / 2}]
-        }
+        lassign [guapo::grow $left $right $bus_length_min] left right
         lassign $box b0 b1
         guapo::paint metal2 $left $b0 $right $b1
         dict set bus_boxes $net [list $left $b0 $right $b1]
@@ -233,11 +222,7 @@ proc guapo::row_taps {type width row_end length dummies} {
     set tap_width [expr {max($cont + 2 * $tap_encl, [guapo::rule diff_width])}]
     set tap_y0 [expr {min(0, ($width - $cont) / 2 - $tap_encl_end)}]
     set tap_y1 [expr {max($width, ($width + $cont) / 2 + $tap_encl_end)}]
-    set short [expr {[guapo::tap_length_min $tap_width] - ($tap_y1 - $tap_y0)}]
-    if {$short > 0} {
-        set tap_y0 [expr {$tap_y0 - ($short + 1) / 2}]
-        set tap_y1 [expr {$tap_y1 + ($short + 1) / 2}]
-    }
+    lassign [guapo::grow $tap_y0 $tap_y1 [guapo::tap_length_min $tap_width]] tap_y0 tap_y1
     set gap [guapo::rule diff_space]
     if {$type eq "nmos"} {
         set tap ptap
@@ -293,11 +278,9 @@ proc guapo::row_taps {type width row_end length dummies} {
         } else {
             set lowest [expr {min(0, $tap_y0)}]
             lassign $m1_box x0 y0 x1 y1
-            set short [expr {int(ceil(double([guapo::area_units [guapo::fact m1_area_min]]) / ($x1 - $x0))) - ($y1 - $y0)}]
-            if {$short > 0} {
-                lset m1_box 1 [expr {$y0 - ($short + 1) / 2}]
-                lset m1_box 3 [expr {$y1 + ($short + 1) / 2}]
-            }
+            set m1_length [expr {int(ceil(double([guapo::area_units [guapo::fact m1_area_min]]) / ($x1 - $x0)))}]
+            lassign [guapo::grow $y0 $y1 $m1_length] y0 y1
+            set m1_box [list $x0 $y0 $x1 $y1]
         }
         guapo::paint metal1 {*}$m1_box
         lappend m1_boxes $m1_box
@@ -348,11 +331,7 @@ proc guapo::row_taps {type width row_end length dummies} {
         set x1 [expr {[lindex $tap_boxes 1 2] + $encl_tap}]
         set y0 [expr {min(-$encl_diff, $well_bottom - $encl_tap)}]
         set y1 [expr {max($width + $encl_diff, $tap_y1 + $encl_tap)}]
-        set short [expr {[guapo::rule nwell_width] - ($y1 - $y0)}]
-        if {$short > 0} {
-            set y0 [expr {$y0 - ($short + 1) / 2}]
-            set y1 [expr {$y1 + ($short + 1) / 2}]
-        }
+        lassign [guapo::grow $y0 $y1 [guapo::rule nwell_width]] y0 y1
         guapo::paint nwell $x0 $y0 $x1 $y1
     }
     return $m1_boxes
@@ -360,19 +339,10 @@ proc guapo::row_taps {type width row_end length dummies} {
 
 # Checks shared by the row primitives; returns W and L in grid units.
 proc guapo::check_device {w l fingers type types} {
-    check_number W $w
-    check_number L $l
+    lassign [device_size W $w L $l] width length
     check_integer FINGERS $fingers
     if {$type ni $types} {
         error "type must be [join $types { or }], got '$type'"
-    }
-    set width [grid_units $w]
-    set length [grid_units $l]
-    if {$width < [rule w_min]} {
-        error "W $w um is below the kit minimum of [microns [rule w_min]] um ([rulename w_min])"
-    }
-    if {$length < [rule l_min]} {
-        error "L $l um is below the kit minimum of [microns [rule l_min]] um ([rulename l_min])"
     }
     if {$fingers < 1} {
         error "FINGERS must be at least 1, got $fingers"
