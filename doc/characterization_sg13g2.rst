@@ -3,7 +3,7 @@
 Characterisation on SG13G2
 ==========================
 
-These runs of the proof bench were made by ``python3 sizing/characterize.py --kit sg13g2 --ibias 0.6375e-6 0.8565e-6 1.1625e-6 --jobs 8``. The bench loads every output with two
+These runs of the proof bench were made by ``python3 sizing/characterize.py --kit sg13g2 --ibias 6.222e-07 9.124e-07 1.212e-06 --jobs 5``. The bench loads every output with two
 mixer-switch gates biased from the replica and holds the injection source networks on INJP,
 INJN, INJDP and INJDN with injection off. Except for the proof rows, 15 fF on each output
 stands for the layout estimate. The rows of the specification bind on the extracted layout, not
@@ -24,178 +24,178 @@ Corners and bias
      - Output level (V)
      - Switch level (V)
    * - tt 27 C
-     - 0.638
-     - 318.8
-     - 389
+     - 0.622
+     - 310.7
+     - 377
+     - 25.6
+     - 136
+     - 0.674
+     - 0.333
+   * - tt 27 C
+     - 0.912
+     - 405.7
+     - 401
+     - 35.7
+     - 221
+     - 0.674
+     - 0.333
+   * - tt 27 C
+     - 1.212
+     - 493.0
+     - 421
+     - 45.6
+     - 319
+     - 0.674
+     - 0.333
+   * - tt 25 C
+     - 0.622
+     - 309.9
+     - 378
+     - 25.6
+     - 139
+     - 0.673
+     - 0.331
+   * - tt 25 C
+     - 0.912
+     - 404.7
+     - 402
+     - 35.6
+     - 227
+     - 0.673
+     - 0.331
+   * - tt 25 C
+     - 1.212
+     - 491.9
+     - 421
+     - 45.5
+     - 330
+     - 0.673
+     - 0.331
+   * - tt 45 C
+     - 0.622
+     - 317.7
+     - 372
      - 26.4
-     - 165
-     - 0.680
-     - 0.335
-   * - tt 27 C
-     - 0.856
-     - 390.4
-     - 410
-     - 34.1
-     - 247
-     - 0.680
-     - 0.335
-   * - tt 27 C
-     - 1.163
-     - 479.9
-     - 433
-     - 44.3
-     - 382
-     - 0.680
-     - 0.335
-   * - tt 25 C
-     - 0.638
-     - 318.0
-     - 389
-     - 26.3
-     - 169
-     - 0.679
-     - 0.333
-   * - tt 25 C
-     - 0.856
-     - 389.5
-     - 410
-     - 33.9
-     - 254
-     - 0.679
-     - 0.333
-   * - tt 25 C
-     - 1.163
-     - 478.8
-     - 433
-     - 44.2
+     - 110
+     - 0.684
+     - 0.358
+   * - tt 45 C
+     - 0.912
+     - 414.4
      - 395
-     - 0.679
-     - 0.333
+     - 36.6
+     - 168
+     - 0.684
+     - 0.358
    * - tt 45 C
-     - 0.638
-     - 325.6
-     - 385
-     - 27.2
-     - 133
-     - 0.690
-     - 0.360
-   * - tt 45 C
-     - 0.856
-     - 398.5
-     - 405
-     - 35.0
-     - 191
-     - 0.690
-     - 0.360
-   * - tt 45 C
-     - 1.163
-     - 489.2
-     - 427
-     - 45.4
-     - 283
-     - 0.690
-     - 0.360
+     - 1.212
+     - 502.9
+     - 415
+     - 46.7
+     - 234
+     - 0.684
+     - 0.358
    * - ss 25 C
-     - 0.638
-     - 279.7
-     - 408
-     - 22.8
-     - 243
-     - 0.618
-     - 0.220
+     - 0.622
+     - 272.6
+     - 396
+     - 22.1
+     - 194
+     - 0.613
+     - 0.217
    * - ss 25 C
-     - 0.856
-     - 344.6
-     - 429
-     - 29.5
-     - 405
-     - 0.618
-     - 0.220
+     - 0.912
+     - 359.4
+     - 420
+     - 31.0
+     - 359
+     - 0.613
+     - 0.217
    * - ss 25 C
-     - 1.163
-     - 423.1
-     - 460
-     - 38.5
-     - 778
-     - 0.618
-     - 0.220
+     - 1.212
+     - 436.2
+     - 448
+     - 39.7
+     - 655
+     - 0.613
+     - 0.217
    * - ss 45 C
-     - 0.638
-     - 286.4
-     - 408
-     - 23.6
-     - 207
-     - 0.629
-     - 0.245
+     - 0.622
+     - 279.4
+     - 395
+     - 22.9
+     - 165
+     - 0.623
+     - 0.243
    * - ss 45 C
-     - 0.856
-     - 352.6
-     - 428
-     - 30.5
-     - 326
-     - 0.629
-     - 0.245
+     - 0.912
+     - 368.0
+     - 418
+     - 32.0
+     - 285
+     - 0.623
+     - 0.243
    * - ss 45 C
-     - 1.163
-     - 433.7
-     - 456
-     - 39.8
-     - 572
-     - 0.629
-     - 0.245
+     - 1.212
+     - 447.7
+     - 442
+     - 40.9
+     - 470
+     - 0.623
+     - 0.243
    * - ff 25 C
-     - 0.638
-     - 377.6
-     - 335
-     - 30.2
-     - 88
-     - 0.745
-     - 0.444
+     - 0.622
+     - 369.8
+     - 322
+     - 29.3
+     - 72
+     - 0.739
+     - 0.442
    * - ff 25 C
-     - 0.856
-     - 458.5
-     - 357
-     - 38.7
-     - 128
-     - 0.745
-     - 0.444
-   * - ff 25 C
-     - 1.163
-     - 558.2
-     - 382
-     - 50.1
-     - 191
-     - 0.745
-     - 0.444
-   * - ff 45 C
-     - 0.638
-     - 385.6
-     - 327
-     - 31.1
-     - 66
-     - 0.757
-     - 0.471
-   * - ff 45 C
-     - 0.856
-     - 467.7
+     - 0.912
+     - 476.7
      - 348
-     - 39.8
-     - 92
-     - 0.757
-     - 0.471
-   * - ff 45 C
-     - 1.163
-     - 568.7
-     - 373
+     - 40.4
+     - 113
+     - 0.739
+     - 0.442
+   * - ff 25 C
+     - 1.212
+     - 573.3
+     - 370
      - 51.4
-     - 132
-     - 0.757
-     - 0.471
+     - 160
+     - 0.739
+     - 0.442
+   * - ff 45 C
+     - 0.622
+     - 378.1
+     - 312
+     - 30.1
+     - 54
+     - 0.751
+     - 0.469
+   * - ff 45 C
+     - 0.912
+     - 486.7
+     - 338
+     - 41.5
+     - 80
+     - 0.751
+     - 0.469
+   * - ff 45 C
+     - 1.212
+     - 584.5
+     - 360
+     - 52.7
+     - 109
+     - 0.751
+     - 0.469
 
 Carrier at tt 37 C
 ------------------
 
-A secant search on IBIAS found 403.54 MHz at 0.884 uA in 3 runs.
+A secant search on IBIAS found 403.48 MHz at 0.890 uA in 3 runs.
 
 .. list-table::
    :header-rows: 1
@@ -205,11 +205,11 @@ A secant search on IBIAS found 403.54 MHz at 0.884 uA in 3 runs.
      - Swing (mVpp)
      - Power (uW)
      - Switch on/off
-   * - 0.884
-     - 403.54
-     - 409
-     - 35.5
-     - 223
+   * - 0.890
+     - 403.48
+     - 396
+     - 35.4
+     - 184
 
 Prediction against the schematic
 --------------------------------
@@ -227,17 +227,17 @@ that design/KIT/sizes.tcl records.
      - Predicted swing (mVpp)
      - Simulated swing (mVpp)
    * - schematic
-     - 297.8
-     - 594.5
-     - -49.9%
-     - 721
-     - 575
+     - 632.0
+     - 672.9
+     - -6.1%
+     - 536
+     - 495
    * - layout estimate
-     - 186.5
-     - 390.4
-     - -52.2%
-     - 721
-     - 410
+     - 403.2
+     - 405.7
+     - -0.6%
+     - 387
+     - 401
 
 Cross-coupled loads widened two-fold
 ------------------------------------
@@ -252,10 +252,10 @@ M2 and M5 twice as wide in the bench netlist, at tt 37 C.
      - f (MHz)
      - Swing (mVpp)
    * - IBIAS for 403.5 MHz without the fault
-     - 0.884
-     - 210.3
-     - 1003
+     - 0.890
+     - 194.9
+     - 1059
    * - IBIAS_max
-     - 1.163
-     - 254.0
-     - 1047
+     - 1.212
+     - 241.6
+     - 1109

@@ -3,7 +3,7 @@
 Characterisation on SKY130
 ==========================
 
-These runs of the proof bench were made by ``python3 sizing/characterize.py --kit sky130 --ibias 1.15e-6 1.253e-6 1.6e-6 --jobs 4``. The bench loads every output with two
+These runs of the proof bench were made by ``python3 sizing/characterize.py --kit sky130 --ibias 7.764e-07 9.404e-07 1.204e-06 --jobs 6``. The bench loads every output with two
 mixer-switch gates biased from the replica and holds the injection source networks on INJP,
 INJN, INJDP and INJDN with injection off. Except for the proof rows, 15 fF on each output
 stands for the layout estimate. The rows of the specification bind on the extracted layout, not
@@ -24,178 +24,178 @@ Corners and bias
      - Output level (V)
      - Switch level (V)
    * - tt 27 C
-     - 1.150
-     - 376.7
-     - 360
-     - 48.5
-     - 119
+     - 0.776
+     - 339.1
+     - 347
+     - 43.2
+     - 98
      - 0.938
-     - 0.394
+     - 0.396
    * - tt 27 C
-     - 1.253
-     - 402.2
-     - 369
+     - 0.940
+     - 392.5
+     - 367
+     - 52.0
+     - 134
+     - 0.938
+     - 0.396
+   * - tt 27 C
+     - 1.204
+     - 473.8
+     - 393
+     - 65.9
+     - 202
+     - 0.938
+     - 0.396
+   * - tt 25 C
+     - 0.776
+     - 339.0
+     - 348
+     - 43.1
+     - 102
+     - 0.934
+     - 0.391
+   * - tt 25 C
+     - 0.940
+     - 392.3
+     - 368
+     - 51.9
+     - 139
+     - 0.934
+     - 0.390
+   * - tt 25 C
+     - 1.204
+     - 473.5
+     - 393
+     - 65.8
+     - 210
+     - 0.934
+     - 0.391
+   * - tt 45 C
+     - 0.776
+     - 339.7
+     - 344
+     - 43.7
+     - 75
+     - 0.973
+     - 0.444
+   * - tt 45 C
+     - 0.940
+     - 393.4
+     - 363
      - 52.7
-     - 138
-     - 0.938
-     - 0.394
-   * - tt 27 C
-     - 1.600
-     - 484.6
-     - 395
-     - 66.7
-     - 208
-     - 0.938
-     - 0.394
-   * - tt 25 C
-     - 1.150
-     - 376.6
-     - 361
-     - 48.4
-     - 124
-     - 0.934
-     - 0.388
-   * - tt 25 C
-     - 1.253
-     - 402.0
-     - 370
-     - 52.6
-     - 143
-     - 0.934
-     - 0.388
-   * - tt 25 C
-     - 1.600
-     - 484.3
-     - 396
-     - 66.6
-     - 217
-     - 0.934
-     - 0.388
-   * - tt 45 C
-     - 1.150
-     - 377.3
-     - 356
-     - 49.1
-     - 90
+     - 101
      - 0.973
-     - 0.441
+     - 0.444
    * - tt 45 C
-     - 1.253
-     - 402.9
-     - 365
-     - 53.4
-     - 103
+     - 1.204
+     - 475.4
+     - 389
+     - 66.8
+     - 147
      - 0.973
-     - 0.441
-   * - tt 45 C
-     - 1.600
-     - 486.1
-     - 391
-     - 67.6
-     - 151
-     - 0.973
-     - 0.441
+     - 0.444
    * - ss 25 C
-     - 1.150
-     - 360.2
-     - 422
-     - 50.6
-     - 310
+     - 0.776
+     - 331.1
+     - 406
+     - 46.0
+     - 241
      - 0.883
-     - 0.313
+     - 0.315
    * - ss 25 C
-     - 1.253
-     - 382.9
-     - 435
-     - 54.9
-     - 385
+     - 0.940
+     - 379.9
+     - 433
+     - 55.2
+     - 380
      - 0.883
-     - 0.313
+     - 0.315
    * - ss 25 C
-     - 1.600
-     - 453.4
-     - 476
-     - 69.3
-     - 783
+     - 1.204
+     - 450.6
+     - 475
+     - 69.8
+     - 772
      - 0.883
-     - 0.313
+     - 0.315
    * - ss 45 C
-     - 1.150
-     - 364.1
-     - 413
-     - 51.2
-     - 206
+     - 0.776
+     - 334.3
+     - 398
+     - 46.6
+     - 165
      - 0.921
-     - 0.364
+     - 0.367
    * - ss 45 C
-     - 1.253
-     - 387.6
-     - 425
-     - 55.7
-     - 248
+     - 0.940
+     - 384.4
+     - 423
+     - 56.0
+     - 245
      - 0.921
-     - 0.364
+     - 0.367
    * - ss 45 C
-     - 1.600
-     - 462.0
-     - 460
-     - 70.4
-     - 440
+     - 1.204
+     - 459.0
+     - 459
+     - 70.9
+     - 433
      - 0.921
-     - 0.364
+     - 0.367
    * - ff 25 C
-     - 1.150
-     - 383.2
-     - 315
-     - 46.3
-     - 60
-     - 0.989
-     - 0.471
-   * - ff 25 C
-     - 1.253
-     - 410.3
-     - 322
-     - 50.4
-     - 67
-     - 0.989
-     - 0.471
-   * - ff 25 C
-     - 1.600
-     - 499.1
-     - 341
-     - 63.9
-     - 89
-     - 0.989
-     - 0.471
-   * - ff 45 C
-     - 1.150
-     - 381.4
-     - 312
-     - 47.1
-     - 46
-     - 1.028
-     - 0.526
-   * - ff 45 C
-     - 1.253
-     - 408.5
-     - 320
-     - 51.2
+     - 0.776
+     - 337.9
+     - 304
+     - 40.3
      - 51
-     - 1.028
-     - 0.526
-   * - ff 45 C
-     - 1.600
-     - 497.2
+     - 0.989
+     - 0.473
+   * - ff 25 C
+     - 0.940
+     - 393.6
+     - 320
+     - 48.6
+     - 65
+     - 0.989
+     - 0.473
+   * - ff 25 C
+     - 1.204
+     - 479.8
      - 339
-     - 64.9
-     - 67
+     - 61.9
+     - 86
+     - 0.989
+     - 0.473
+   * - ff 45 C
+     - 0.776
+     - 336.9
+     - 301
+     - 41.1
+     - 40
      - 1.028
-     - 0.526
+     - 0.528
+   * - ff 45 C
+     - 0.940
+     - 392.6
+     - 317
+     - 49.5
+     - 50
+     - 1.028
+     - 0.528
+   * - ff 45 C
+     - 1.204
+     - 478.7
+     - 337
+     - 63.0
+     - 66
+     - 1.028
+     - 0.528
 
 Carrier at tt 37 C
 ------------------
 
-A secant search on IBIAS found 403.50 MHz at 1.256 uA in 3 runs.
+A secant search on IBIAS found 403.50 MHz at 0.973 uA in 3 runs.
 
 .. list-table::
    :header-rows: 1
@@ -205,11 +205,11 @@ A secant search on IBIAS found 403.50 MHz at 1.256 uA in 3 runs.
      - Swing (mVpp)
      - Power (uW)
      - Switch on/off
-   * - 1.256
+   * - 0.973
      - 403.50
-     - 367
-     - 53.2
-     - 117
+     - 368
+     - 54.1
+     - 120
 
 Prediction against the schematic
 --------------------------------
@@ -227,17 +227,17 @@ that design/KIT/sizes.tcl records.
      - Predicted swing (mVpp)
      - Simulated swing (mVpp)
    * - schematic
-     - 276.2
-     - 504.5
-     - -45.2%
-     - 1444
-     - 636
+     - 556.5
+     - 507.1
+     - +9.7%
+     - 571
+     - 599
    * - layout estimate
-     - 164.0
-     - 402.2
-     - -59.2%
-     - 1444
-     - 369
+     - 398.5
+     - 392.5
+     - +1.5%
+     - 362
+     - 367
 
 Cross-coupled loads widened two-fold
 ------------------------------------
@@ -252,10 +252,10 @@ M2 and M5 twice as wide in the bench netlist, at tt 37 C.
      - f (MHz)
      - Swing (mVpp)
    * - IBIAS for 403.5 MHz without the fault
-     - 1.256
-     - 254.6
-     - 682
+     - 0.973
+     - 251.0
+     - 699
    * - IBIAS_max
-     - 1.600
-     - 295.0
-     - 760
+     - 1.204
+     - 285.2
+     - 771

@@ -296,8 +296,8 @@ Case 19 was partly refuted by a schematic run.
        switch primitive's bench then found the SKY130 device of 2 x 0.75 um
        at 99.6 uS at ss 45 C on its schematic netlist, because the pass table
        holds a 2 um device and narrow fingers conduct less per um. The
-       sizing must widen its fingers (sizing:injection_sky130 in
-       signoff/pending).
+       third sizing reads the pass table at the finger width and widened
+       the fingers to 1.35 um (row 24).
    * - 21
      - medium
      - The first-harmonic prediction holds only while the load conductance G0
@@ -309,3 +309,87 @@ Case 19 was partly refuted by a schematic run.
      - tests/test_sizing.py (refusal just past the edge), characterisation
        reports (fault rows).
 
+
+Review of the third sizing method
+---------------------------------
+
+The second prediction missed its own schematic by about a factor of two on
+both kits. A sensed run of the SKY130 proof bench showed the tail node
+swinging 0.27 to 0.39 V at twice the carrier, so the sizing was rewritten
+around a tail node solved with the swing (row 22). The rewritten method was
+read once more against the requirements alone, and rows 23 to 27 came from
+that reading, worked from the committed sizing and characterisation reports.
+No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 22
+     - high
+     - A balance with an ideal tail predicted 276.2 MHz and 1444 mVpp against
+       504.5 MHz and 636 mVpp on SKY130, and 297.8 MHz and 721 mVpp against
+       594.5 MHz and 575 mVpp on SG13G2. The tail ripple, the next pair's
+       gate and the drain charge add in-phase conductance that the model
+       lacked, so its swing ran on and its Gm collapsed.
+     - The tail node is solved as a periodic waveform from its own KCL, and
+       every device on the output enters the balance at each instant's bias.
+       The outputs' common level carries its second and fourth harmonics,
+       because the sensed run showed them moving 60 mV at twice the carrier
+       with the tail node. The drain charge follows the gate through cdg,
+       which the cell tables now hold.
+     - tests/test_sizing.py (20 % proof, conductances against the sensed run
+       within 30 %), tests/test_balance.py (synthetic node and tail solver).
+   * - 23
+     - high
+     - The small-signal figure gm3 / (2 pi Ctot) lands near 1 GHz on both
+       kits, so a new model that passes the proof could hide that the
+       thesis's method misses.
+     - The sizing report keeps the small-signal figure and its error beside
+       the balance. The tail current is sized with the balance.
+     - Sizing reports (prediction table).
+   * - 24
+     - high
+     - Only the prediction would see narrow fingers and the body effect. The
+       2 um tables with the source on the body put the SKY130 switch level
+       and the pass-device conductance off, so the injection check could
+       pass on paper and fail on the schematic.
+     - The cell tables hold each length in use over finger width and VSB,
+       and every sizing step reads them. The SKY130 injection finger widened
+       from 0.75 to 1.35 um to meet 10 times the source at ff 45 C.
+     - tests/test_cell_tables.py (direct operating point at a narrow finger
+       with VSB above zero), sizing reports (injection table).
+   * - 25
+     - high
+     - Per-device ngspice runs inside the sizing would loop through the
+       geometry that the sizing chooses.
+     - The sizing stage runs no ngspice. The tables stage carries the new
+       axes.
+     - CPU time of the tables stage printed in CI.
+   * - 26
+     - medium
+     - The G0 test is small-signal, so the SG13G2 widened fault (340 MHz
+       predicted against 210.3 MHz simulated) was not refused.
+     - The refusal also reads the solved waveform (a load cut off over more
+       than a quarter of the period, an amplitude over half the headroom) and
+       refuses when no amplitude within the headroom settles.
+     - tests/test_sizing.py (both kits' widened cases, limits just inside and
+       just past). With the layout estimate the widened SKY130 case stays
+       inside the range and is predicted (listed miss in tests/misses).
+   * - 27
+     - medium
+     - The only evidence for the method used a node capacitance from an AC
+       run, and single Ctot terms exceed the SG13G2 margin. A swing check
+       without a limit lets cancelling errors pass.
+     - The node and tail capacitance are summed from the tables' own terms,
+       the report gives f's sensitivity to each term, and the predicted swing
+       is held within 30 %. The plan expected 4 to 5 % from the tail node at
+       plus and minus 25 %. The balance gives 10 to 21 %, and a schematic run
+       with 10 fF more on each tail node confirmed the size of the effect.
+     - Sizing reports (sensitivity table), tests/test_sizing.py (swing within
+       30 %, tail sensitivity against a schematic run).

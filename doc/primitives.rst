@@ -266,13 +266,13 @@ ff 25 C with RC extraction.
   minimum length. NMOS pairs have a common source and PMOS pairs a shared
   drain. Two more pairs at twice the minimum length cover an NMOS pair with no
   dummies and a PMOS pair with a common source.
-- Mirrors: W at the kit minimum, 1 um and the VCO's tail finger (1.96 um on
-  SKY130, 1.53 um on SG13G2), times ratios 1:2, 1:8 and the VCO's 1:2N (1:24
-  and 1:32), with one reference finger, NMOS and PMOS, at the VCO's mirror
+- Mirrors: W at the kit minimum, 1 um and the VCO's tail finger (1.47 um on
+  SKY130, 1.35 um on SG13G2), times ratios 1:2, 1:8 and the VCO's 1:2N (1:32
+  on both kits), with one reference finger, NMOS and PMOS, at the VCO's mirror
   length (0.5 um and 1.0 um). One more mirror of each type has two reference
   fingers at 1:4 of 1 um, which shares one diffusion with its output.
 - Switches: W at the kit minimum, 1 um and the VCO's injection finger
-  (0.75 um on SKY130, 1.5 um on SG13G2), times 1, 2 and 4 fingers, NMOS and
+  (1.35 um on SKY130, 1.55 um on SG13G2), times 1, 2 and 4 fingers, NMOS and
   PMOS, at the minimum length. Five transmission gates take the three widths
   at 2 fingers and 1 um at 1 and 4 fingers.
 - Decap fillers: the smallest boxes for 1, 2 and 4 fingers times 1, 2 and 4
@@ -417,9 +417,10 @@ level, at the same corner.
   points above those for the layout and the narrow fingers. A mirror that
   loses half its output, or whose REF and OUT are swapped, reads beyond -50 %.
 - The injection device must conduct at least 10 times the 10 uS of the
-  injection source at every corner, so 100 uS. For the VCO's pass width of
+  injection source at every corner, so 100 uS. For the earlier pass width of
   1.5 um on SKY130 and 3 um on SG13G2 that is at most 10 kohm, or 15 and
-  30 kohm um per um of width. The pass tables give about 8 to 11.5 kohm um on
+  30 kohm um per um of width. The limits were set from those widths and are
+  kept as they are. The pass tables give about 8 to 11.5 kohm um on
   SKY130 and 4.3 to 20.4 kohm um on SG13G2 at these corners.
 - Only the kit's injection type must meet the switch limit alone. The other
   type is not the injection device on that kit (a PMOS gated at 0 V at
@@ -505,13 +506,13 @@ rings carry no bench row.
   the widths and ratios at one corner and end they spread by up to 4 points,
   most at the narrowest finger. The PMOS mirrors, which the VCO does not use,
   read between -10.9 % and +0.6 %.
-- At ss 45 C the SKY130 NMOS switches read 36.7 kohm um at 0.42 um fingers and
-  15.3 to 15.4 kohm um at 0.75 and 1 um. Their schematic netlists give 36.35,
-  15.06 and 15.15, so the wiring adds under 2 % and the kit's narrow-finger
-  models set the figure. One finger of 2 um gives 10.8 kohm um at the same
-  point (schematic), so the VCO's injection device of 2 x 0.75 um conducts
-  only 99.6 uS there, under its 100 uS. The sizing must widen its fingers
-  (sizing:injection_sky130 in signoff/pending).
+- At ss 45 C the SKY130 NMOS switches read 36.6 kohm um at 0.42 um fingers and
+  15.3 to 15.4 kohm um at 1 um. The schematic netlists of the earlier sweep
+  gave 36.35 and 15.15, so the wiring adds under 2 % and the kit's
+  narrow-finger models set the figure. The earlier injection device of
+  2 x 0.75 um conducted only 99.6 uS there, under its 100 uS. The third
+  sizing reads the pass table at the finger width and widened the fingers to
+  1.35 um, which read 12.7 to 12.8 kohm um (sign-off run of this change).
 - The smallest filler density is the 2 um filler at ss 45 C on both kits.
 
 The bench's arithmetic has its own tests in tests/pair_bench.tcl, run on the

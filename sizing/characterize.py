@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gmid.kit import ROOT, Kit  # noqa: E402
-from sizing.maneatis import Design  # noqa: E402
+from sizing.node import Design  # noqa: E402
 from sizing.report import table  # noqa: E402
 
 CORNERS = [("tt", 27), ("tt", 25), ("tt", 45), ("ss", 25), ("ss", 45), ("ff", 25), ("ff", 45)]
@@ -17,6 +17,7 @@ CARRIER = ("tt", 37)
 F_TARGET = 403.5
 SEARCH_TOLERANCE = 0.05          # MHz
 SEARCH_RUNS = 6
+TAIL_STUDY_FF = 10.0             # on each tail node, for the tail-node second opinion
 FIGURES = ("f_mhz", "swing_mvpp", "power_uw", "settled", "switch_on_off", "cm_out", "cm_switch")
 SPICE_ENVIRONMENT = {"MALLOC_TOP_PAD_": "268435456", "OMP_NUM_THREADS": "1"}
 
@@ -46,7 +47,8 @@ def design(kit, layout_ff=15.0):
         injection_w=number("injection_w"), injection_l=number("injection_l"),
         injection_fingers=int(value["injection_fingers"]), mixer_w=number("mixer_w"), mixer_l=number("mixer_l"),
         mixer_fingers=int(value["mixer_fingers"]), switch_density=number("replica_switch_density"),
-        layout_ff=layout_ff)
+        layout_ff=layout_ff, load_density=number("replica_current") / number("replica_load_w"),
+        replica_load_w=number("replica_load_w"))
 
 
 def simulate(kit, text, folder, names=FIGURES, timeout=None):
@@ -60,22 +62,6 @@ def simulate(kit, text, folder, names=FIGURES, timeout=None):
     if result.returncode != 0:
         raise CharacterizationError(f"ngspice failed in {folder}, see run.txt")
     return parse(result.stdout, names)
-
-
-def carrier_bias(sizes_text):
-    """IBIAS of the carrier, from the option --ibias-carrier of the sizing
-    command that the first line of sizes.tcl records."""
-    first = sizes_text.splitlines()[0] if sizes_text else ""
-    match = re.search(r"--ibias-carrier[ =](\S+)", first)
-    if not match:
-        raise CharacterizationError("the sizing command in sizes.tcl has no --ibias-carrier")
-    try:
-        value = float(match.group(1))
-    except ValueError as error:
-        raise CharacterizationError(f"--ibias-carrier {match.group(1)} is not a number") from error
-    if not (math.isfinite(value) and value > 0):
-        raise CharacterizationError(f"--ibias-carrier {match.group(1)} is not a positive current")
-    return value
 
 
 def widen_cross(lines, factor):
@@ -118,11 +104,12 @@ def parse(output, names=FIGURES):
     return {key: figures[key] for key in names}
 
 
-def run(kit, process, temperature, ibias, layout_ff, folder, cross=1.0, dead_ok=False):
-    """The proof bench at one corner, at IBIAS (None keeps IBIAS_nom) and with
-    LAYOUT_FF on each output (None adds nothing). The capacitors stand for
-    the layout estimate in this study only. A ring that did not settle is
-    an error unless DEAD_OK."""
+def proof_deck(kit, process, temperature, ibias, layout_ff, cross=1.0, tail_ff=None):
+    """The lines of the proof bench at one corner, at IBIAS (None keeps
+    IBIAS_nom), with LAYOUT_FF on each output and TAIL_FF on each tail node
+    (None adds nothing) and the cross-coupled loads CROSS times wider. The
+    capacitors stand for the layout estimate and for a study in this file
+    only."""
     facts = Kit(kit)
     bench = ROOT / "build" / "benches" / kit / "tb_proof.spice"
     if not bench.exists():
@@ -139,10 +126,35 @@ def run(kit, process, temperature, ibias, layout_ff, folder, cross=1.0, dead_ok=
         body = [f"Clayout_{node} {node} 0 {layout_ff}f" for node in ("ip", "in", "qp", "qn")] + body
     if cross != 1.0:
         body = widen_cross(body, cross)
+    if tail_ff is not None:
+        body = load_tail(body, tail_ff)
     header = [f"* proof bench {kit} {process} {temperature} C",
               f".lib {facts.pdk_path(facts.fact('models'))} {facts.corner_section(process)}",
               f".temp {temperature}"]
-    return settled(simulate(kit, "\n".join(header + body) + "\n", folder), dead_ok, folder)
+    return header + body
+
+
+def load_tail(lines, tail_ff):
+    """A capacitor of TAIL_FF from the tail node of the delay cell to ground."""
+    result, inside, added = [], False, 0
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "delay_cell"]:
+            inside = True
+        elif words[:1] == [".ends"] and inside:
+            result.append(f"Ctail_study TAIL 0 {tail_ff}f")
+            inside, added = False, added + 1
+        result.append(line)
+    if added != 1:
+        raise CharacterizationError(f"found {added} delay cells in the bench, expected 1")
+    return result
+
+
+def run(kit, process, temperature, ibias, layout_ff, folder, cross=1.0, dead_ok=False, tail_ff=None):
+    """The proof bench at one corner, as proof_deck builds it. A ring that
+    did not settle is an error unless DEAD_OK."""
+    deck = proof_deck(kit, process, temperature, ibias, layout_ff, cross, tail_ff)
+    return settled(simulate(kit, "\n".join(deck) + "\n", folder), dead_ok, folder)
 
 
 def settled(figures, dead_ok, folder):

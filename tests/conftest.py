@@ -8,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build" / "tests" / "python" / "results.txt"
 sys.path.insert(0, str(ROOT))
-from sizing import characterize  # noqa: E402
+from sizing import characterize, sense  # noqa: E402
 
 _lines = []
 
@@ -39,27 +39,36 @@ def pytest_sessionfinish(session, exitstatus):
 
 
 # BENCH RUNS
-# A run of the proof bench takes one to two minutes. The four that the
+# A run of the proof bench takes one to two minutes. The five that the
 # tests read start together, one ngspice thread each, and run beside the
 # other tests. A failed run raises in the test that reads it.
-# The carrier run carries 15 fF per output, as the characterisation's
-# carrier row does.
+# The proof run is the sensed run, so it gives the bench figures and the
+# first-harmonic currents into IP at once. The power run is at IBIAS_nom
+# and tt 37 C with 15 fF per output, near the characterisation's carrier
+# row. The tail run
+# adds a capacitor on each tail node of the SKY130 proof bench, for the
+# second opinion on the balance's tail-node sensitivity.
 def proof(kit, folder):
-    return characterize.run(kit, "tt", 27, None, None, folder)
+    return sense.sense(kit, folder)
 
 
-def carrier(kit, folder):
-    ibias = characterize.carrier_bias((ROOT / "design" / kit / "sizes.tcl").read_text())
+def power(kit, folder):
+    ibias = float(characterize.sizes(kit)["ibias_nom"])
     return characterize.run(kit, *characterize.CARRIER, ibias, 15.0, folder)
+
+
+def tail(kit, folder):
+    return characterize.run(kit, "tt", 27, None, None, folder, tail_ff=characterize.TAIL_STUDY_FF)
 
 
 def bench_jobs():
     jobs = {}
-    for kit in ("sky130", "sg13g2"):
-        for name, function in (("proof", proof), ("carrier", carrier)):
-            folder = ROOT / "build" / "tests" / "python" / f"{name}_{kit}"
-            shutil.rmtree(folder, ignore_errors=True)
-            jobs[name, kit] = (function, kit, folder)
+    for kit, name, function in [(kit, name, function) for kit in ("sky130", "sg13g2")
+                                for name, function in (("proof", proof), ("power", power))] \
+            + [("sky130", "tail", tail)]:
+        folder = ROOT / "build" / "tests" / "python" / f"{name}_{kit}"
+        shutil.rmtree(folder, ignore_errors=True)
+        jobs[name, kit] = (function, kit, folder)
     return jobs
 
 

@@ -8,7 +8,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from gmid.kit import Kit  # noqa: E402
-from sizing import characterize, maneatis  # noqa: E402
+from sizing import characterize  # noqa: E402
+from sizing.node import Corner, operating_point  # noqa: E402
 
 KITS = ["sky130", "sg13g2"]
 NODES = ("ip", "in", "qp", "qn")
@@ -161,7 +162,7 @@ def measure(kit, folder):
 def model_point(kit):
     values = characterize.sizes(kit)
     tail = float(values["ibias_nom"]) * int(values["mirror_ratio"])
-    return maneatis.operating_point(maneatis.Corner(kit, "tt", 27), characterize.design(kit), tail, layout=False)
+    return operating_point(Corner(kit, "tt", 27), characterize.design(kit), tail, layout=False)
 
 
 # SIMULATED AGAINST MODELLED

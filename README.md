@@ -13,7 +13,17 @@ The library is proven on a two-cell quadrature ring VCO (Maneatis delay cells, t
 
 The project needs `signoff`, the sign-off tool installed on the build machine. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
 
-CI runs .ci/run, which installs what it uses, runs `make test` and prints signoff/pending. `make tables` builds the gm/ID tables alone, and `make figures` rewrites the committed figures and tables of doc/gmid.rst from them. `make sizing` reruns the sizing with the command recorded in each design/KIT/sizes.tcl, and `python3 sizing/characterize.py --kit KIT --ibias ...` runs the proof bench over corners and bias with the layout estimate, searches the carrier at tt 37 C and runs the widened cross-coupled fault (doc/characterization_KIT.rst). `make schematics` renders the schematics of both kits to SVG under doc/.
+CI runs .ci/run, which installs what it uses, runs `make test` and prints signoff/pending. `make schematics` renders the schematics of both kits to SVG under doc/. The tables and the sizing have commands of their own:
+
+| Command | What it does |
+|---|---|
+| `make tables` | builds the gm/ID tables, the cell tables at the cells' own finger widths and source-to-body voltages, and the pass-device tables |
+| `make figures` | rewrites the committed figures and tables of doc/gmid.rst from the tables |
+| `make sizing` | reruns the sizing with the command recorded in each design/KIT/sizes.tcl and writes doc/sizing_KIT.rst |
+| `python3 sizing/sense.py --kit KIT --write` | runs the proof bench with every terminal on IP sensed and rewrites doc/schematic_run_KIT.csv, which the sizing report reads |
+| `python3 sizing/characterize.py --kit KIT --ibias ...` | runs the proof bench over corners and bias with the layout estimate, searches the carrier at tt 37 C and runs the widened cross-coupled fault (doc/characterization_KIT.rst) |
+
+The sizing runs no ngspice. When it changes the sizes, `make netlists benches`, the sensed run and `make sizing` once more bring the report up to date, because the record names the sizes it was run on.
 
 The Python parts run in a virtual environment, .venv, that make creates from requirements.txt (numpy, scipy, spicelib and pytest from PyPI).
 
