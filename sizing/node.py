@@ -147,7 +147,7 @@ class Device:
             if quantity in LOGARITHMIC:
                 low, high = np.exp(low), np.exp(high)
             value = (1 - y) * low + y * high
-            results.append(value if quantity == "gmid" or quantity == "id_w" else value * self.width)
+            results.append(value if quantity == "id_w" else value * self.width)
         return results
 
     def __call__(self, quantity, vgs, vds, vsb=0.0):

@@ -67,8 +67,6 @@ def proof_deck(kit, process, temperature, ibias, layout_ff):
     arguments, without the cross-coupled fault."""
     try:
         return characterize.proof_deck(kit, process, temperature, ibias, layout_ff)
-    except SenseError:
-        raise
     except characterize.CharacterizationError as error:
         raise SenseError(str(error)) from error
 
