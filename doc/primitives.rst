@@ -29,7 +29,10 @@ strip between an A and a B gate carries the common net (S by default, D with
 - End dummies are on by default. Each dummy is shorted to its neighbouring
   strip and its gate is tied to the body at both ends of the row, so LVS
   drops it.
-- Body taps sit at both ends of the row. A PMOS pair sits in its own n-well.
+- Each gate bar carries one contact at the centre of the row, and both bars
+  span every real gate, so A and B see the same poly.
+- Body taps sit at both ends of the row, with a tie bar on a long row (see
+  Shared device row). A PMOS pair sits in its own n-well.
 
 .. list-table:: Pair pins
    :header-rows: 1
@@ -78,9 +81,8 @@ metal1 to the metal1 bar over it, so the reference is a diode.
   same ratio with two reference fingers is drawn.
 - Each dummy is shorted to its inner strip and its gate is tied to the body at
   both ends of the row, as in the pair, so LVS drops it.
-- Body taps sit at both ends of the row, and a PMOS mirror sits in its own
-  n-well. On SG13G2 a row whose middle lies more than 20 um from the end taps
-  (LU.a, LU.b) gets a tap bar under it, joined to both end taps.
+- Body taps sit at both ends of the row, with a tie bar on a long row (see
+  Shared device row), and a PMOS mirror sits in its own n-well.
 
 .. list-table:: Mirror pins
    :header-rows: 1
@@ -145,6 +147,62 @@ bodies come out on pins of their own.
 
 The smallest switch is one finger of the kit's narrowest width at the
 shortest gate.
+
+Shared device row
+-----------------
+
+The pair, the mirror and the switch draw their fingers with one row
+generator in layout/primitives/row.tcl, ``guapo::device_row``, and their end
+taps with ``guapo::row_taps``. The decap filler keeps a plan of its own,
+because its rows carry their tap strip and poly bar inside the filler's box.
+
+- The row places strips and gates along x from the kit's rules, with one or
+  more contact columns a strip. Gates hang from a poly bar above the row or
+  from its mirror image below it, each strapped by a contact over every gate
+  or by one contact at the bar's centre.
+- Strips reach metal2 buses above or below the row. The buses on the two
+  sides are mirror images about the row's centre line.
+- The row returns the lowest edge of its poly, poly contacts, metal1 and
+  local interconnect, which the tie bar below must clear.
+
+A row whose diffusion lies farther from both end taps than the kit's
+latch-up distance gets a tie bar, a tap strip under the whole row with a
+row of contacts, joined in metal1 to both end taps.
+
+.. list-table:: Tie distance
+   :header-rows: 1
+
+   * - Kit
+     - Rule
+     - Distance
+     - Measured from
+   * - SKY130
+     - LU.2, LU.3
+     - 15 um
+     - the tap contacts, as Magic's full rules grow them
+   * - SG13G2
+     - LU.a, LU.b
+     - 20 um
+     - the tap
+
+The bar's top edge is the highest that keeps every spacing to what lies
+above it.
+
+- The diffusion and the end taps keep the diffusion spacing.
+- The gates keep the implant spacing, gate_to_ptap or gate_to_ntap in the
+  kit file. On SG13G2 that is pSD.j or pSD.i plus the 0.03 um by which the
+  tap's implant edge stands off the tap. On SKY130 it is the diffusion spacing
+  difftap.3.
+- Poly keeps the poly to diffusion spacing, and poly keeps the contact to
+  gate spacing from the bar's contacts.
+- Poly contacts, metal1 and local interconnect keep their own spacings. A
+  dummy's tie pad is wider than the tap's metal1, so the bar's metal1 keeps
+  the metal1 space below the pad rather than leave a notch.
+
+In a switch at the kit's least poly overhang, the implant spacing sets the
+bar on both kits. The tests read the drawn cell back and check this, and
+they check that a row one step inside the distance has two taps and one
+step past it has three.
 
 MOS decap filler
 ----------------
@@ -275,6 +333,11 @@ ff 25 C with RC extraction.
   (1.35 um on SKY130, 1.55 um on SG13G2), times 1, 2 and 4 fingers, NMOS and
   PMOS, at the minimum length. Five transmission gates take the three widths
   at 2 fingers and 1 um at 1 and 4 fingers.
+- Tie bar boundaries: for a switch of each type at the injection finger and
+  minimum length, and for the VCO's NMOS tail mirror with one reference
+  finger, the longest row that needs no tie bar and the first that needs one
+  (table below). The SKY130 VCO mirror at 1:32 is itself the longest mirror
+  without a bar, so it is not drawn twice.
 - Decap fillers: the smallest boxes for 1, 2 and 4 fingers times 1, 2 and 4
   rows of the VCO's 5 um fingers, two fillers of 3.5 um fingers (1 by 1 and
   2 by 3), one of 2 um fingers (3 by 2), and a box grown 0.645 um wider and
@@ -286,10 +349,24 @@ ff 25 C with RC extraction.
   are swept on both kits and deep rings on SKY130, with eight boxes a kind
   (table below).
 - The planted fault tests/faults/pair_spacing_cut.patch narrows every inner
-  strip by one grid step on each side, and DRC must fail on both kits.
+  strip of the shared row by one grid step on each side, the pair's among
+  them, and DRC must fail on both kits.
 - The planted fault tests/faults/ring_corner_space.patch spaces the side rows
   of contacts for licon alone, and DRC must fail on SKY130. SG13G2 has one cut
   layer on its rows, so the fault has no SG13G2 form.
+
+.. list-table:: Tie bar boundary cells
+   :header-rows: 1
+
+   * - Cell
+     - SKY130
+     - SG13G2
+   * - switch, NMOS and PMOS
+     - 67 fingers without a bar, 68 with one
+     - 77 fingers without a bar, 78 with one
+   * - tail mirror, 1 reference finger
+     - 1:32 without a bar, 1:34 with one
+     - 1:24 without a bar, 1:26 with one
 
 .. list-table:: Ring boxes, W x H in um
    :header-rows: 1

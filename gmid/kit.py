@@ -69,13 +69,14 @@ class Kit:
                 return section
         raise KitError(f"kit '{self.name}' has no corner '{process}'")
 
-    def model_lines(self, process):
-        """Lines that load the kit's models at one process corner."""
+    def model_lines(self, process, full=False):
+        """Lines that load the kit's models at one process corner, the whole
+        library when FULL, else only the files that the gm/ID sweeps take."""
         library = self.pdk_path(self.fact("models"))
         section = self.corner_section(process)
         if not library.exists():
             raise KitError(f"model library {library} is missing")
-        if not self.has("sweep_models"):
+        if full or not self.has("sweep_models"):
             return [f".lib {library} {section}"]
 
         # Take the corner's parameters and the includes under sweep_models.
@@ -99,3 +100,18 @@ class Kit:
         root = os.environ.get("PDK_ROOT", "")
         lines = [line.replace("$PDK_ROOT", root) for line in self.fact_list("spiceinit")]
         return lines + ["set num_threads=1"]
+
+    def write_spiceinit(self, folder):
+        """The kit's .spiceinit, written into FOLDER, where ngspice runs."""
+        path = pathlib.Path(folder) / ".spiceinit"
+        path.write_text("\n".join(self.spiceinit()) + "\n")
+        return path
+
+    def deck_header(self, process, temperature, *, full, options=("reltol=1e-4",)):
+        """Lines that follow a deck's title: the models at one process
+        corner as model_lines gives them, the temperature in C and the
+        simulator OPTIONS on one line, none when OPTIONS is empty."""
+        lines = self.model_lines(process, full) + [f".temp {temperature}"]
+        if options:
+            lines.append(".options " + " ".join(options))
+        return lines

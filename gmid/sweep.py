@@ -123,10 +123,8 @@ def write_deck(kit, device, groups, process, temperature, ac_step, folder, title
     point = f"max(0, floor((hertz - {AC_FREQUENCY:g}) / {step!r} + 0.25))"
     level = f"({point} - {levels} * floor(({point} + 0.5) / {levels}))"
     drain_step = f"floor(({level} + 0.5) / {count})"
-    lines = [f"* {title}"]
-    lines += kit.model_lines(process)
+    lines = [f"* {title}"] + kit.deck_header(process, temperature, full=False)
     lines += [
-        f".temp {temperature}", ".options reltol=1e-4",
         f"Bgate gate_level 0 V = {sign * ac_step:.4f} * ({level} - {count} * {drain_step})",
         f"Bdrain drain_level 0 V = {sign * VDS_STEP:.4f} * {drain_step}",
         "Vg gate gate_level dc 0 ac 1",
@@ -158,7 +156,7 @@ def write_deck(kit, device, groups, process, temperature, ac_step, folder, title
     for stale in ("dc.raw", "ac.raw"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "deck.spice").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit()) + "\n")
+    kit.write_spiceinit(folder)
 
 
 def write_pass_deck(kit, process, temperature, folder):
@@ -169,9 +167,8 @@ def write_pass_deck(kit, process, temperature, folder):
     source on the body."""
     length = LENGTHS_UM[kit.name][0]
     lines = [f"* pass devices {kit.name} {process} {temperature} C"]
-    lines += kit.model_lines(process)
+    lines += kit.deck_header(process, temperature, full=False)
     lines += [
-        f".temp {temperature}", ".options reltol=1e-4",
         f"Vdd vdd 0 {kit.vdd}",
         "Vlevel level 0 0",
     ]
@@ -189,7 +186,7 @@ def write_pass_deck(kit, process, temperature, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pass.raw").unlink(missing_ok=True)
     (folder / "deck.spice").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit()) + "\n")
+    kit.write_spiceinit(folder)
 
 
 def run_deck(folder, last="ac.raw"):

@@ -19,6 +19,7 @@ define_fact via1_drawn_with_enclosure 1    ;# Magic's via1 holds the cut with it
 define_fact deep_nwell  0
 define_fact ring_box_min 1.0            ;# um, keeps Act.e and pSD.l inside a ring
 define_fact tie_distance_max 20.0       ;# LU.a and LU.b, um from any active to its tie
+define_fact tie_distance_from tap
 
 # MAGIC LAYERS
 define_layer ndiff          ndiff
@@ -46,6 +47,7 @@ define_rule diff_ext_gate       Act.c       0.23
 define_rule diff_width          Act.a       0.15
 define_rule diff_space          Act.b       0.21
 define_rule gate_to_ptap        pSD.j+pSD.c1 0.33
+define_rule gate_to_ntap        pSD.i+pSD.c1 0.33 ;# Magic cuts pSD 0.03 around an n-tap
 define_rule cont_size           Cnt.a       0.16
 define_rule cont_space          Cnt.b       0.18
 define_rule cont_to_gate        Cnt.f       0.11

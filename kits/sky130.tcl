@@ -18,6 +18,8 @@ define_fact tap_area_min 0.07011           ;# nsd.10b and psd.10b in Magic's rul
 define_fact via1_drawn_with_enclosure 1    ;# Magic's via1 includes via.4a on both metals
 define_fact deep_nwell  1
 define_fact ring_box_min 1.0            ;# um, keeps m1.7 and the psdm.1 and nsdm.1 hole inside a ring
+define_fact tie_distance_max 15.0       ;# LU.2 and LU.3, um from any diffusion to a tap contact
+define_fact tie_distance_from contact   ;# Magic's full rules grow the tap contacts, not the taps
 
 # MAGIC LAYERS
 define_layer ndiff          ndiff
@@ -48,6 +50,7 @@ define_rule diff_ext_gate       poly.7      0.25
 define_rule diff_width          difftap.1   0.15
 define_rule diff_space          difftap.3   0.27
 define_rule gate_to_ptap        difftap.3   0.27   ;# the diffusion spacing holds for a gate too
+define_rule gate_to_ntap        difftap.3   0.27
 define_rule cont_size           licon.1     0.17
 define_rule cont_space          licon.2     0.17
 define_rule cont_to_gate        licon.11    0.055

@@ -164,6 +164,36 @@ foreach {w fingers} [list $w_min 2 1.0 1 1.0 2 1.0 4 $::injection_w 2] {
     lappend switches $name tgate [expr {$w * $fingers}]
 }
 
+# TIE BAR BOUNDARIES
+# The longest row that needs no tie bar and the first that needs one, for
+# a switch of each type at the injection device's size and for the VCO's
+# tail mirror with one reference finger. A boundary cell that the sweep
+# holds already is not drawn twice.
+foreach type {nmos pmos} {
+    lassign [guapo::device_size W $::injection_w L $l_min] width length
+    set last [guapo::last_row_without_bar $width $length 1 1 switch_order]
+    foreach fingers [list $last [expr {$last + 1}]] {
+        set name switch_${type}_w[size_name $::injection_w]_f$fingers
+        if {$name in $cells} {
+            continue
+        }
+        switch_device $kit $name $::injection_w $l_min $fingers -type $type
+        write_cell $name
+        lappend switches $name $type [expr {$::injection_w * $fingers}]
+    }
+}
+lassign [guapo::device_size W $::mirror_w L $mirror_l] width length
+set last [guapo::last_row_without_bar $width $length 2 2 {mirror_order 1}]
+foreach ratio [list $last [expr {$last + 2}]] {
+    set name mirror_nmos_w[size_name $::mirror_w]_r$ratio
+    if {$name in $cells} {
+        continue
+    }
+    mirror $kit $name $::mirror_w $mirror_l 1 -type nmos -ratio $ratio
+    write_cell $name
+    lappend mirrors $name nmos $ratio $::mirror_w
+}
+
 # DECAP FILLERS
 # Square fingers of the VCO's size at 1, 2 and 4 fingers times 1, 2 and 4
 # rows, two fillers of 3.5 um fingers, one of 2 um fingers, and a box grown

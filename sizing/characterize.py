@@ -55,7 +55,7 @@ def simulate(kit, text, folder, names=FIGURES, timeout=None):
     """The figures NAMES of one ngspice run of the deck TEXT in FOLDER."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.spice").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(Kit(kit).spiceinit()) + "\n")
+    Kit(kit).write_spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, ROOT=str(ROOT), **SPICE_ENVIRONMENT), timeout=timeout)
     (folder / "run.txt").write_text(result.stdout + result.stderr)
@@ -128,9 +128,8 @@ def proof_deck(kit, process, temperature, ibias, layout_ff, cross=1.0, tail_ff=N
         body = widen_cross(body, cross)
     if tail_ff is not None:
         body = load_tail(body, tail_ff)
-    header = [f"* proof bench {kit} {process} {temperature} C",
-              f".lib {facts.pdk_path(facts.fact('models'))} {facts.corner_section(process)}",
-              f".temp {temperature}"]
+    header = [f"* proof bench {kit} {process} {temperature} C"]
+    header += facts.deck_header(process, temperature, full=True, options=())
     return header + body
 
 

@@ -34,7 +34,7 @@ guapo::use_kit $kit
 
 # PAIR ARGUMENTS
 expect_error odd_fingers {*even*} {pair $kit [fresh_name] 1.0 $l_min 3}
-expect_error zero_fingers {*even*} {pair $kit [fresh_name] 1.0 $l_min 0}
+expect_error zero_fingers {*at least 1*} {pair $kit [fresh_name] 1.0 $l_min 0}
 expect_success two_fingers {pair $kit [fresh_name] 1.0 $l_min 2}
 expect_error fractional_fingers {*integer*} {pair $kit [fresh_name] 1.0 $l_min 2.5}
 expect_error width_below_minimum {*below the kit minimum*} {pair $kit [fresh_name] $below_w $l_min 2}
@@ -55,7 +55,7 @@ expect_error mirror_length_below_minimum {*below the kit minimum*} {mirror $kit 
 expect_error mirror_width_not_a_number {*must be a number*} {mirror $kit [fresh_name] wide 0.5 1}
 expect_error mirror_fingers_not_a_number {*integer*} {mirror $kit [fresh_name] 1.0 0.5 one}
 expect_error mirror_ratio_not_a_number {*integer*} {mirror $kit [fresh_name] 1.0 0.5 1 -ratio many}
-expect_error mirror_ratio_off_centre {*cannot be split evenly*} {mirror $kit [fresh_name] 1.0 0.5 1 -ratio 3}
+expect_error mirror_ratio_off_centre {ratio 1:3 with 1 reference finger gives 3 output fingers, which cannot be split evenly*} {mirror $kit [fresh_name] 1.0 0.5 1 -ratio 3}
 expect_success mirror_odd_ratio_even_reference {mirror $kit [fresh_name] 1.0 0.5 2 -ratio 3}
 expect_error mirror_ratio_zero {*at least 1*} {mirror $kit [fresh_name] 1.0 0.5 2 -ratio 0}
 expect_error mirror_no_fingers {*at least 1*} {mirror $kit [fresh_name] 1.0 0.5 0}
@@ -196,6 +196,146 @@ foreach {finger fingers rows} {2.0 3 2 5.0 1 1 3.5 2 3} {
     expect_equal ${case}_fills_its_box [lmap value [decap_box $kit $finger $finger $fingers $rows] {guapo::grid_units $value}] \
         [list [expr {[lindex $box 2] - [lindex $box 0]}] [expr {[lindex $box 3] - [lindex $box 1]}]]
 }
+
+# TIE BAR
+# Shapes are read back from the saved cell, in grid units, so the decision
+# and the position are judged from what was drawn.
+proc mag_rects {name types} {
+    global work
+    magic::load $name -silent
+    magic::save [file join $work $name]
+    set file [open [file join $work $name.mag]]
+    set text [read $file]
+    close $file
+    if {![regexp -line {^magscale 1 2$} $text] || [guapo::fact grid] != 0.005} {
+        error "$name.mag is not in 0.005 um units"
+    }
+    set rects {}
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[lindex $line 0] eq "rect" && $layer in $types} {
+            lappend rects [lrange $line 1 4]
+        }
+    }
+    return $rects
+}
+
+# Connected shapes among RECTS; rectangles that share an edge or overlap
+# are one shape.
+proc shape_count {rects} {
+    set count [llength $rects]
+    for {set i 0} {$i < $count} {incr i} {
+        set parent($i) $i
+    }
+    proc find {i} {
+        upvar parent parent
+        while {$parent($i) != $i} {
+            set i $parent($i)
+        }
+        return $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $rects $i] ax0 ay0 ax1 ay1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $rects $j] bx0 by0 bx1 by1
+            set x_overlap [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+            set y_overlap [expr {min($ay1, $by1) - max($ay0, $by0)}]
+            if {($x_overlap >= 0 && $y_overlap > 0) || ($x_overlap > 0 && $y_overlap >= 0)} {
+                set parent([find $i]) [find $j]
+            }
+        }
+    }
+    set roots {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend roots [find $i]
+    }
+    return [llength [lsort -unique $roots]]
+}
+
+# Tap shapes of a row, the distance between the reach origins of its end
+# taps (contacts or taps, as the kit's rule measures), the top of any tap
+# below the row and the lowest poly.
+proc tie_geometry {name type} {
+    if {$type eq "nmos"} {
+        set diffusion {ndiff ndiffc nmos}
+        set taps {psubdiff psubdiffcont}
+        set contacts psubdiffcont
+    } else {
+        set diffusion {pdiff pdiffc pmos}
+        set taps {nsubdiff nsubdiffcont}
+        set contacts nsubdiffcont
+    }
+    set rows [mag_rects $name $diffusion]
+    set tap_rects [mag_rects $name $taps]
+    set origins [expr {[guapo::fact tie_distance_from] eq "contact" ? [mag_rects $name $contacts] : $tap_rects}]
+    set row_x0 [tcl::mathfunc::min {*}[lmap rect $rows {lindex $rect 0}]]
+    set row_x1 [tcl::mathfunc::max {*}[lmap rect $rows {lindex $rect 2}]]
+    set left {}
+    set right {}
+    set bar_top {}
+    foreach rect $origins {
+        lassign $rect x0 y0 x1 y1
+        if {$y1 <= 0} {
+            continue
+        }
+        if {$x1 <= $row_x0} {
+            lappend left $x1
+        } elseif {$x0 >= $row_x1} {
+            lappend right $x0
+        }
+    }
+    foreach rect $tap_rects {
+        if {[lindex $rect 3] <= 0} {
+            lappend bar_top [lindex $rect 3]
+        }
+    }
+    set poly [mag_rects $name {poly}]
+    return [dict create taps [shape_count $tap_rects] \
+        span [expr {[tcl::mathfunc::min {*}$right] - [tcl::mathfunc::max {*}$left]}] \
+        bar_top [expr {[llength $bar_top] ? [tcl::mathfunc::max {*}$bar_top] : ""}] \
+        poly_bottom [tcl::mathfunc::min {*}[lmap rect $poly {lindex $rect 1}]]]
+}
+
+# A row just inside the kit's latch-up distance has its two end taps only,
+# and one step longer it has a third tap, the bar under the row.
+set reach [expr {2 * [guapo::grid_units [guapo::fact tie_distance_max]]}]
+lassign [guapo::device_size W 1.0 L $l_min] width length
+foreach type {nmos pmos} {
+    set last [guapo::last_row_without_bar $width $length 1 1 switch_order]
+    foreach fingers [list $last [expr {$last + 1}]] where {inside past} {
+        set name [fresh_name]
+        switch_device $kit $name 1.0 $l_min $fingers -type $type
+        set geometry [tie_geometry $name $type]
+        set case tie_switch_${type}_$where
+        if {$where eq "inside"} {
+            record ${case}_span [expr {[dict get $geometry span] <= $reach}] "(span [dict get $geometry span], reach $reach)"
+            expect_equal ${case}_taps 2 [dict get $geometry taps]
+        } else {
+            record ${case}_span [expr {[dict get $geometry span] > $reach}] "(span [dict get $geometry span], reach $reach)"
+            expect_equal ${case}_taps 3 [dict get $geometry taps]
+
+            # gate poly at the kit's least overhang, bar at the implant spacing
+            set gate_rule [expr {$type eq "nmos" ? "gate_to_ptap" : "gate_to_ntap"}]
+            expect_equal ${case}_least_overhang [expr {-[guapo::rule poly_endcap]}] [dict get $geometry poly_bottom]
+            expect_equal ${case}_bar_at_implant_spacing [expr {-[guapo::rule $gate_rule]}] [dict get $geometry bar_top]
+        }
+    }
+}
+lassign [guapo::device_size W 1.0 L 0.5] width length
+set last [guapo::last_row_without_bar $width $length 2 2 {mirror_order 1}]
+foreach ratio [list $last [expr {$last + 2}]] where {inside past} {
+    set name [fresh_name]
+    mirror $kit $name 1.0 0.5 1 -ratio $ratio
+    set geometry [tie_geometry $name nmos]
+    set case tie_mirror_$where
+    set inside [expr {[dict get $geometry span] <= $reach}]
+    record ${case}_span [expr {$where eq "inside" ? $inside : !$inside}] "(span [dict get $geometry span], reach $reach)"
+    expect_equal ${case}_taps [expr {$where eq "inside" ? 2 : 3}] [dict get $geometry taps]
+}
+expect_error tie_search_too_long {*already needs a tie bar*} {guapo::last_row_without_bar $width $length 200 2 {mirror_order 1}}
 
 # RINGS
 set space [lindex [ring_smallest substrate] 0]

@@ -74,10 +74,9 @@ def deck(kit, elements, control):
     if not netlist.exists():
         raise AdmittanceError(f"no netlist {netlist}, run make netlists")
     vdd = characterize.sizes(kit)["vdd"]
-    lines = [f"* admittance of one phase node, {kit} tt 27 C",
-             f".lib {facts.pdk_path(facts.fact('models'))} {facts.corner_section('tt')}",
-             ".temp 27",
-             f".include {netlist}",
+    lines = [f"* admittance of one phase node, {kit} tt 27 C"]
+    lines += facts.deck_header("tt", 27, full=True, options=())
+    lines += [f".include {netlist}",
              "x1 vdd vss ibias injenb injp injn injdp injdn ip in qp qn vco",
              f"Vdd vdd 0 {vdd}",
              "Vss vss 0 0",

@@ -1,5 +1,4 @@
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -9,6 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gmid import sweep  # noqa: E402
 from gmid.kit import Kit, KitError  # noqa: E402
 from gmid.lookup import CellTable, PassTable, TableError, table_path  # noqa: E402
+from sizing import characterize  # noqa: E402
 
 # Width, VSB, VDS and VGS each between grid values, at tt 27 C.
 POINTS = [
@@ -27,21 +27,11 @@ def cell_table(kit, device, length):
     return _tables[kit, device, length]
 
 
-def run_direct(kit, deck, folder):
-    """Values echoed as NAME = VALUE by a deck run with the kit's full model
-    library at tt 27 C."""
-    library = kit.pdk_path(kit.fact("models"))
-    deck = [deck[0], f".lib {library} {kit.corner_section('tt')}", ".temp 27", ".options reltol=1e-4"] + deck[1:]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text("\n".join(deck + [".end"]) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit()) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            values[words[0]] = float(words[2])
-    return values, result.stdout[-2000:]
+def run_direct(kit, deck, folder, names):
+    """The values NAMES echoed as NAME = VALUE by a deck run with the kit's
+    full model library at tt 27 C."""
+    deck = [deck[0]] + kit.deck_header("tt", 27, full=True) + deck[1:] + [".end"]
+    return characterize.simulate(kit.name, "\n".join(deck) + "\n", folder, names)
 
 
 def direct_point(kit_name, device, length, width, vsb, vds, vgs, folder):
@@ -69,9 +59,8 @@ def direct_point(kit_name, device, length, width, vsb, vds, vgs, folder):
         'echo "drain_gate_capacitance = $&cdg"',
         ".endc",
     ]
-    values, log = run_direct(kit, deck, folder)
-    assert {"drain_current", "transconductance", "gate_capacitance", "drain_gate_capacitance"} <= set(values), log
-    return values
+    return run_direct(kit, deck, folder, ["drain_current", "transconductance", "gate_capacitance",
+                                          "drain_gate_capacitance"])
 
 
 # LOOKUP AGAINST NGSPICE
@@ -267,8 +256,7 @@ def test_pass_conductance_is_siemens_per_um(kit_name, device, level, tmp_path):
                  f"X{name} drain_{name} {gate} level {body} {kit.model(device)} {size}"]
     deck += [".control", "op", "let two = abs(i(Vtwo))", "let one = abs(i(Vone))",
              'echo "two_fingers = $&two"', 'echo "one_finger = $&one"', ".endc"]
-    values, log = run_direct(kit, deck, tmp_path)
-    assert {"two_fingers", "one_finger"} <= set(values), log
+    values = run_direct(kit, deck, tmp_path, ["two_fingers", "one_finger"])
     expected = values["two_fingers"] / sweep.PASS_DROP / 4.0
     looked_up = PassTable.load(kit_name, "tt", 27).conductance(device, level, 2.0)
     print(f"{kit_name} {device} at {level} V: table {looked_up * 1e6:.3f} uS/um, two fingers {expected * 1e6:.3f}, "

@@ -1,6 +1,5 @@
 import math
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from gmid.kit import Kit, KitError  # noqa: E402
 from gmid.lookup import Table, TableError, table_path  # noqa: E402
 from gmid.sweep import WIDTH_UM, size_text  # noqa: E402
+from sizing import characterize  # noqa: E402
 
 # Off-grid in VGS and VDS at a grid length, at tt 27 C.
 POINTS = [
@@ -28,12 +28,8 @@ def direct_point(kit_name, device, length, vgs, vds, folder):
     the drive on the drain gives gds, Cdd and Cgd."""
     kit = Kit(kit_name)
     sign = 1 if device == "nmos" else -1
-    library = kit.pdk_path(kit.fact("models"))
-    deck = [
-        f"* direct point {kit_name} {device}",
-        f".lib {library} {kit.corner_section('tt')}",
-        ".temp 27",
-        ".options reltol=1e-4",
+    deck = [f"* direct point {kit_name} {device}"] + kit.deck_header("tt", 27, full=True)
+    deck += [
         f"Vg g 0 dc {sign * vgs} ac 1",
         f"Vd d 0 dc {sign * vds}",
         f"X1 d g 0 0 {kit.model(device)} {size_text(kit, (WIDTH_UM, length))}",
@@ -58,17 +54,7 @@ def direct_point(kit_name, device, length, vgs, vds, folder):
         ".endc",
         ".end",
     ]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit()) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            values[words[0]] = float(words[2])
-    assert set(DIRECT) <= set(values), result.stdout[-2000:]
-    return values
+    return characterize.simulate(kit_name, "\n".join(deck) + "\n", folder, DIRECT)
 
 
 @pytest.mark.parametrize("kit_name,device,length,vgs,vds", POINTS)

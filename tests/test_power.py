@@ -67,11 +67,8 @@ def mirror_deck(kit, lines, ibias, level):
     halves sharing IBIAS and their tails held at LEVEL."""
     facts = Kit(kit)
     process, temperature = characterize.CARRIER
-    deck = [
-        f"* tail mirrors {kit} {process} {temperature} C",
-        f".lib {facts.pdk_path(facts.fact('models'))} {facts.corner_section(process)}",
-        f".temp {temperature}",
-        ".options reltol=1e-4",
+    deck = [f"* tail mirrors {kit} {process} {temperature} C"] + facts.deck_header(process, temperature, full=True)
+    deck += [
         ".subckt mirror IBIAS TAIL VSS",
         *lines,
         ".ends",

@@ -43,9 +43,9 @@ def bench(kit, cell, writer, lists, params, names):
     written = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
     assert written.returncode == 0, f"{writer} failed: {written.stderr}"
     kit_facts = Kit(kit)
-    header = [f"* {cell} against the gm/ID tables"] + kit_facts.model_lines("tt")
+    header = [f"* {cell} against the gm/ID tables"] + kit_facts.deck_header("tt", 25, full=False)
     header += [f".param vdd={kit_facts.vdd}"] + [f".param {key}={value:.6g}" for key, value in params.items()]
-    header += [".temp 25", ".options reltol=1e-4", f".include {netlist(kit, cell)}"]
+    header += [f".include {netlist(kit, cell)}"]
     body = deck.read_text().splitlines()[1:]
     return characterize.simulate(kit, "\n".join(header + body) + "\n", folder, names)
 

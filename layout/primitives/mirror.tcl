@@ -21,10 +21,43 @@ proc mirror {kit name w l fingers args} {
     }
     set outputs [expr {$ratio * $fingers}]
     if {$outputs % 2} {
-        error "ratio 1:$ratio with $fingers reference fingers gives $outputs output fingers, which cannot be split evenly around the reference"
+        set reference_text [expr {$fingers == 1 ? "1 reference finger" : "$fingers reference fingers"}]
+        error "ratio 1:$ratio with $reference_text gives $outputs output fingers, which cannot be split evenly around the reference"
     }
 
     # ORDER
+    lassign [mirror_order $fingers $ratio] gates strips outer
+
+    # DRAWING
+    guapo::new_cell $name {REF OUT S B}
+    set row [guapo::device_row $type $width $length $gates $strips {S OUT} REF]
+    guapo::pin REF metal1 {*}[dict get $row bar]
+    foreach net {S OUT} {
+        guapo::pin $net metal2 {*}[dict get $row buses $net]
+    }
+    set taps [guapo::row_taps $type $width [dict get $row row_end] $length [dict get $row dummies] [dict get $row floor]]
+    guapo::pin B metal1 {*}[lindex $taps 0]
+    guapo::label B metal1 {*}[lindex $taps 1]
+
+    # NETLIST
+    # A dummy's two strips are one net, so LVS drops it.
+    set model [guapo::fact $type]
+    set lines [list [guapo::device_line D1 $model $outer B $outer B $width $length]]
+    for {set k 1} {$k <= $fingers} {incr k} {
+        lappend lines [guapo::device_line R$k $model REF REF S B $width $length]
+    }
+    for {set k 1} {$k <= $outputs} {incr k} {
+        lappend lines [guapo::device_line O$k $model OUT REF S B $width $length]
+    }
+    lappend lines [guapo::device_line D2 $model $outer B $outer B $width $length]
+    guapo::write_subckt $name {REF OUT S B} $lines
+    return $name
+}
+
+# Gates and strip nets of a mirror row, and the net of its outer strips.
+proc mirror_order {fingers ratio} {
+    set outputs [expr {$ratio * $fingers}]
+
     # The strip between the reference and the output is a source, so each
     # output half starts from the end dummy on whichever net makes it end
     # on a source.
@@ -51,29 +84,5 @@ proc mirror {kit name w l fingers args} {
         set gates [list X {*}$output | {*}[lrepeat $fingers R] | {*}$output X]
         set strips [list $outer {*}$left {*}$reference {*}$right $outer]
     }
-
-    # DRAWING
-    guapo::new_cell $name {REF OUT S B}
-    set row [guapo::device_row $type $width $length $gates $strips {S OUT} REF]
-    guapo::pin REF metal1 {*}[dict get $row bar]
-    foreach net {S OUT} {
-        guapo::pin $net metal2 {*}[dict get $row buses $net]
-    }
-    set taps [guapo::row_taps $type $width [dict get $row row_end] $length [dict get $row dummies]]
-    guapo::pin B metal1 {*}[lindex $taps 0]
-    guapo::label B metal1 {*}[lindex $taps 1]
-
-    # NETLIST
-    # A dummy's two strips are one net, so LVS drops it.
-    set model [guapo::fact $type]
-    set lines [list [guapo::device_line D1 $model $outer B $outer B $width $length]]
-    for {set k 1} {$k <= $fingers} {incr k} {
-        lappend lines [guapo::device_line R$k $model REF REF S B $width $length]
-    }
-    for {set k 1} {$k <= $outputs} {incr k} {
-        lappend lines [guapo::device_line O$k $model OUT REF S B $width $length]
-    }
-    lappend lines [guapo::device_line D2 $model $outer B $outer B $width $length]
-    guapo::write_subckt $name {REF OUT S B} $lines
-    return $name
+    return [list $gates $strips $outer]
 }

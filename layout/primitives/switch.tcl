@@ -15,21 +15,15 @@ proc switch_device {kit name w l fingers args} {
         return [transmission_gate $kit $name $w $l $fingers]
     }
 
-    # ORDER
-    set gates [lrepeat $fingers G]
-    set strips {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        lappend strips [expr {$k % 2 ? "D" : "S"}]
-    }
-
     # DRAWING
+    lassign [switch_order $fingers] gates strips
     guapo::new_cell $name {D G S B}
     set row [guapo::device_row $type $width $length $gates $strips {S D} G]
     guapo::pin G metal1 {*}[dict get $row bar]
     foreach net {S D} {
         guapo::pin $net metal2 {*}[dict get $row buses $net]
     }
-    set taps [guapo::row_taps $type $width [dict get $row row_end] $length {}]
+    set taps [guapo::row_taps $type $width [dict get $row row_end] $length {} [dict get $row floor]]
     guapo::pin B metal1 {*}[lindex $taps 0]
     guapo::label B metal1 {*}[lindex $taps 1]
 
@@ -41,6 +35,15 @@ proc switch_device {kit name w l fingers args} {
     }
     guapo::write_subckt $name {D G S B} $lines
     return $name
+}
+
+# Gates and strip nets of a switch row.
+proc switch_order {fingers} {
+    set strips {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend strips [expr {$k % 2 ? "D" : "S"}]
+    }
+    return [list [lrepeat $fingers G] $strips]
 }
 
 proc transmission_gate {kit name w l fingers} {

@@ -2,26 +2,28 @@
 
 GUAPO is a library of Magic Tcl layout primitives for matched analog devices: a common-centroid pair, a current mirror with end dummies, a multi-finger switch, guard rings and a MOS decap filler. Each primitive draws its cell on the kit grid and writes its own SPICE netlist. All five exist and are checked alone over a sweep of sizes on both kits (doc/primitives.rst). The SG13G2 sweep is signed off. On SKY130 the NMOS switches miss their on-resistance row at ss 45 C, which signoff/pending lists.
 
-The library is proven on a two-cell quadrature ring VCO (Maneatis delay cells, tuned by tail bias current, with an injection-current port) for the 401-406 MHz MedRadio band. The same VCO is built on two kits, SKY130 at 1.8 V and SG13G2 at 1.2 V, each with its own schematics, sizes, benches and layout drawn only from the primitives. The VCO is to be signed off after Magic RC extraction. Its schematics, sizes and proof bench exist on both kits, and its layout, its sign-off benches and its views do not yet. Everything not built yet is listed in signoff/pending.
+The library is proven on a two-cell quadrature ring VCO (Maneatis delay cells, tuned by tail bias current, with an injection-current port) for the 401-406 MHz MedRadio band. The same VCO is built on two kits, SKY130 at 1.8 V and SG13G2 at 1.2 V, each with its own schematics, sizes and benches, and a layout to be drawn only from the primitives. The VCO is to be signed off after Magic RC extraction. Its schematics, sizes and proof bench exist on both kits, and its layout, its sign-off benches and its views do not yet. Everything not built yet is listed in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and netlist from source, then runs `signoff run` on every configuration |
+| `make` | builds the tables, layouts, netlists and benches from source, then runs `signoff run` on every configuration |
 | `make test` | runs the project's own tests, then the same sign-off |
-
-The project needs `signoff`, the sign-off tool installed on the build machine. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
-
-CI runs .ci/run, which installs what it uses, runs `make test` and prints signoff/pending. `make schematics` renders the schematics of both kits to SVG under doc/. The tables and the sizing have commands of their own:
-
-| Command | What it does |
-|---|---|
+| `.ci/run` | what CI runs: installs what it uses, runs `make test` and prints signoff/pending |
+| `make layout` | draws the primitive sweep of both kits and writes its cells, netlists and bench decks under build/layout and build/benches |
 | `make tables` | builds the gm/ID tables, the cell tables at the cells' own finger widths and source-to-body voltages, and the pass-device tables |
+| `make netlists` | netlists each kit's VCO schematic with xschem |
+| `make benches` | netlists each kit's proof bench with xschem |
+| `make signoff` | runs `signoff run signoff/primitives_KIT.toml` on both kits |
+| `make own-tests` | runs the project's own tests without the sign-off |
+| `make schematics` | renders the schematics of both kits to SVG under doc/ |
 | `make figures` | rewrites the committed figures and tables of doc/gmid.rst from the tables |
 | `make sizing` | reruns the sizing with the command recorded in each design/KIT/sizes.tcl and writes doc/sizing_KIT.rst |
 | `python3 sizing/sense.py --kit KIT --write` | runs the proof bench with every terminal on IP sensed and rewrites doc/schematic_run_KIT.csv, which the sizing report reads |
 | `python3 sizing/characterize.py --kit KIT --ibias ...` | runs the proof bench over corners and bias with the layout estimate, searches the carrier at tt 37 C and runs the widened cross-coupled fault (doc/characterization_KIT.rst) |
+
+The project needs `signoff`, the sign-off tool installed on the build machine. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
 
 The sizing runs no ngspice. When it changes the sizes, `make netlists benches`, the sensed run and `make sizing` once more bring the report up to date, because the record names the sizes it was run on.
 
@@ -33,13 +35,12 @@ The Python parts run in a virtual environment, .venv, that make creates from req
 |---|---|
 | ngspice | gm/ID sweeps, benches |
 | xschem | schematics and benches, netlisted to SPICE |
-| Magic | layout generators, RC extraction, LEF |
+| Magic | layout generators, RC extraction |
 | netgen | LVS |
 | KLayout | the kit's DRC deck |
-| OpenVAF | the Verilog-A model of the VCO |
 | signoff | DRC, LVS, extraction, benches on the extracted netlist and the specification rows |
 
-Python (numpy, scipy, spicelib, pytest) is used only for the gm/ID tables, the sizing and the phase-noise extraction.
+Python (numpy, scipy, spicelib, pytest) is used only for the gm/ID tables, the sizing and the figures taken from bench runs.
 
 ## Kits
 
@@ -57,12 +58,11 @@ Both kits are taken from `$PDK_ROOT`. The kit facts that the code uses live in o
 | .ci/ | the CI script |
 | kits/ | kit facts, xschemrc and magicrc per kit |
 | gmid/ | gm/ID sweeps, tables and lookup |
-| sizing/ | the Maneatis sizing script |
-| layout/ | primitives, the VCO generator, the primitive sweep and the ring check |
-| design/ | schematics, symbols, benches and sizes per kit |
+| sizing/ | the Maneatis sizing, the sensed proof run and the characterisation |
+| layout/ | the primitives, the primitive sweep and its bench decks |
+| design/ | schematics, symbols, the proof bench and sizes per kit |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| views/ | LEF per kit and the Verilog-A model |
-| doc/ | datasheets, sizing reports, the design review and the crossings study |
-| tests/ | own inputs in cases/, files taken from elsewhere in fixtures/, faults/ and the project's tests |
+| doc/ | the primitives note, the gm/ID note, sizing and characterisation reports, the design review, schematic renders and study decks |
+| tests/ | own inputs in cases/, faults/ and the project's tests |
 
 Build products go under build/ and are never committed.
