@@ -4,13 +4,13 @@ TIME := /usr/bin/time -f "cpu $$stage: %U s user, %S s system"
 PYTHON := .venv/bin/python
 PRIMITIVES := $(wildcard layout/primitives/*.tcl)
 
-.PHONY: all layout tables sizing netlists benches figures signoff test own-tests
+.PHONY: all layout tables sizing netlists benches figures signoff test own-tests extracted
 .DELETE_ON_ERROR:
 
 all: tables netlists benches signoff
 
 # LAYOUT
-layout: $(KITS:%=build/layout/%/cells.txt)
+layout: $(KITS:%=build/layout/%/cells.txt) $(KITS:%=build/layout/%/vco/done.txt)
 
 # Magic returns 0 after a script error, so the cell list, written last,
 # is the proof that the sweep ran to its end.
@@ -21,6 +21,29 @@ build/layout/%/cells.txt: layout/sweep.tcl $(PRIMITIVES) layout/pair_bench.tcl l
 	@stage=layout_$*; $(TIME) sh -c '$(MAGIC) -rcfile kits/$*.magicrc layout/sweep.tcl > build/logs/layout_$*.txt 2>&1' \
 		|| { cat build/logs/layout_$*.txt; exit 1; }
 	@test -s $@ || { tail -n 30 build/logs/layout_$*.txt; echo "layout sweep for $* did not finish"; exit 1; }
+
+# The VCO generator writes its cells, vco.mag and vco.gds, and done.txt last.
+build/layout/%/vco/done.txt: layout/vco.tcl $(PRIMITIVES) design/%/sizes.tcl kits/%.tcl kits/%.magicrc
+	@mkdir -p build/logs
+	@rm -f $@
+	@stage=vco_layout_$*; $(TIME) sh -c '$(MAGIC) -rcfile kits/$*.magicrc layout/vco.tcl < /dev/null > build/logs/vco_layout_$*.txt 2>&1' \
+		|| { cat build/logs/vco_layout_$*.txt; exit 1; }
+	@test -s $@ || { tail -n 30 build/logs/vco_layout_$*.txt; echo "VCO layout for $* did not finish"; exit 1; }
+
+# RING CHECK
+# Each tail mirror of the VCO must sit in exactly one closed substrate ring.
+# Magic returns 0 after a script error, so only the report's last line tells.
+.PHONY: ring-check
+ring-check: $(KITS:%=build/layout/%/rings.txt)
+
+build/layout/%/rings.txt: build/layout/%/vco/done.txt layout/check_rings.tcl layout/primitives/common.tcl kits/%.tcl kits/%.magicrc
+	@mkdir -p build/logs
+	@rm -f $@
+	@stage=rings_$*; $(TIME) sh -c 'RING_TOP=build/layout/$*/vco/vco.mag RING_TAILS="vco_tail_i vco_tail_q" RING_REPORT=$@ \
+		$(MAGIC) -rcfile kits/$*.magicrc layout/check_rings.tcl < /dev/null > build/logs/rings_$*.txt 2>&1' \
+		|| { cat build/logs/rings_$*.txt; exit 1; }
+	@test "$$(tail -n 1 $@ 2>/dev/null)" = "ring check passed" \
+		|| { if test -s $@; then cat $@; else tail -n 30 build/logs/rings_$*.txt; fi; echo "ring check for $* did not pass"; exit 1; }
 
 # NETLISTS
 XSCHEM := xschem -n -s -q -x
@@ -47,7 +70,7 @@ build/netlist/%/vco.spice: design/%/vco.sch design/%/vco.sym design/%/delay_cell
 # A bench is a plain deck, so its top level is no subcircuit. xschem exits 10
 # on a bench because its sources sit in a code block and every labelled net
 # looks half connected, so the netlist itself is checked instead.
-benches: $(KITS:%=build/benches/%/tb_proof.spice)
+benches: $(KITS:%=build/benches/%/tb_proof.spice) $(KITS:%=build/benches/%/tb_carrier.spice)
 
 build/benches/%/tb_proof.spice: design/%/tb_proof.sch design/%/vco.sym design/%/sizes.tcl kits/%.xschemrc \
 		build/netlist/%/vco.spice
@@ -57,6 +80,20 @@ build/benches/%/tb_proof.spice: design/%/tb_proof.sch design/%/vco.sym design/%/
 		--tcl "source design/$*/sizes.tcl; set top_is_subckt 0" -o $(@D) -N $(@F) $< > build/logs/bench_netlist_$*.txt 2>&1; \
 		status=$$?; test $$status -eq 0 -o $$status -eq 10'
 	@test -s $@ || { cat build/logs/bench_netlist_$*.txt; echo "no bench netlist for $*"; exit 1; }
+	@! grep -n '?' $@ || { echo "unresolved text in $@"; exit 1; }
+	@grep -q '^\.endc' $@ && test "$$(tail -n 1 $@)" = ".end" || { echo "bench netlist $@ is cut short"; exit 1; }
+	@grep -q '^Ibias vdd ibias ' $@ || { echo "no Ibias line from vdd to ibias in $@"; exit 1; }
+	@copies=$$(echo 'source design/$*/sizes.tcl; puts $$::replica_switch_copies' | tclsh); \
+		test "$$(grep -c '^XMREPSWITCH' $@)" = "$$copies" || { echo "$@ does not hold $$copies replica switches"; exit 1; }
+
+build/benches/%/tb_carrier.spice: design/%/tb_carrier.sch design/%/vco.sym design/%/sizes.tcl kits/%.xschemrc \
+		build/netlist/%/vco.spice
+	@mkdir -p $(@D) build/logs build/xschem/.xschem
+	@rm -f $@
+	@stage=carrier_netlist_$*; $(TIME) sh -c 'HOME=$(CURDIR)/build/xschem $(XSCHEM) --rcfile kits/$*.xschemrc \
+		--tcl "source design/$*/sizes.tcl; set top_is_subckt 0" -o $(@D) -N $(@F) $< > build/logs/carrier_netlist_$*.txt 2>&1; \
+		status=$$?; test $$status -eq 0 -o $$status -eq 10'
+	@test -s $@ || { cat build/logs/carrier_netlist_$*.txt; echo "no bench netlist for $*"; exit 1; }
 	@! grep -n '?' $@ || { echo "unresolved text in $@"; exit 1; }
 	@grep -q '^\.endc' $@ && test "$$(tail -n 1 $@)" = ".end" || { echo "bench netlist $@ is cut short"; exit 1; }
 	@grep -q '^Ibias vdd ibias ' $@ || { echo "no Ibias line from vdd to ibias in $@"; exit 1; }
@@ -113,10 +150,16 @@ figures: tables
 	$(PYTHON) gmid/figure.py
 
 # SIGN-OFF
-signoff: layout
+# CI signs the VCO off with the short form of its benches; SHORT=0 runs
+# the full form, as a release and a review do.
+SHORT ?= 1
+
+signoff: layout netlists benches ring-check
 	@for kit in $(KITS); do \
 		stage=signoff_primitives_$$kit; \
 		$(TIME) signoff run signoff/primitives_$$kit.toml || exit 1; \
+		stage=signoff_vco_$$kit; \
+		$(TIME) signoff run signoff/vco_$$kit.toml -D short=$(SHORT) || exit 1; \
 	done
 
 # OWN TESTS
@@ -124,7 +167,19 @@ signoff: layout
 # stops early leaves none and the summary fails it. Magic returns 0 after
 # a script error, so only its results file tells. Pytest exits 1 when a
 # case fails, listed misses included, and the summary judges those.
-own-tests: layout tables benches
+# EXTRACTED VCO
+# The sign-off's RC extraction alone, for the tests that compare the
+# extracted phase nodes with the schematic. The full sign-off writes the
+# same netlist again.
+extracted: $(KITS:%=build/signoff/vco_%/netlists/vco.spice)
+
+build/signoff/vco_%/netlists/vco.spice: build/layout/%/vco/done.txt build/netlist/%/vco.spice signoff/vco_%.toml
+	@mkdir -p build/logs
+	@stage=extract_vco_$*; $(TIME) sh -c 'signoff run signoff/vco_$*.toml --only pex > build/logs/extract_vco_$*.txt 2>&1' \
+		|| { tail -n 30 build/logs/extract_vco_$*.txt; exit 1; }
+	@test -s $@ || { tail -n 30 build/logs/extract_vco_$*.txt; echo "no extracted VCO netlist for $*"; exit 1; }
+
+own-tests: layout tables benches extracted
 	@for kit in $(KITS); do \
 		rm -f build/tests/$$kit/results.txt build/tests/$${kit}_bench/results.txt build/tests/$${kit}_primitive_bench/results.txt; \
 		stage=tests_$$kit; \
@@ -133,14 +188,20 @@ own-tests: layout tables benches
 		$(TIME) sh -c "tclsh tests/pair_bench.tcl $$kit > build/logs/bench_tests_$$kit.txt 2>&1" || exit 1; \
 		stage=primitive_bench_tests_$$kit; \
 		$(TIME) sh -c "tclsh tests/primitive_benches.tcl $$kit > build/logs/primitive_bench_tests_$$kit.txt 2>&1" || exit 1; \
+		rm -f build/tests/rings_$$kit/results.txt; \
+		stage=ring_tests_$$kit; \
+		$(TIME) sh -c "$(MAGIC) -rcfile kits/$$kit.magicrc tests/rings.tcl < /dev/null > build/logs/ring_tests_$$kit.txt 2>&1" || exit 1; \
 	done
 	@rm -f build/tests/settle/results.txt
 	@stage=settle_tests; $(TIME) sh -c 'tclsh tests/settle.tcl > build/logs/settle_tests.txt 2>&1'
+	@rm -f build/tests/secant/results.txt
+	@stage=secant_tests; $(TIME) sh -c 'tclsh tests/secant.tcl > build/logs/secant_tests.txt 2>&1'
 	@rm -f build/tests/python/results.txt
 	@stage=python_tests; $(TIME) sh -c '$(PYTHON) -m pytest -q -p no:cacheprovider tests > build/logs/python_tests.txt 2>&1' \
 		|| { status=$$?; test $$status -eq 1 || { tail -n 30 build/logs/python_tests.txt; echo "pytest exited $$status"; exit 1; }; }
 	@tclsh tests/summary.tcl $(KITS:%=build/tests/%/results.txt) $(KITS:%=build/tests/%_bench/results.txt) \
-		$(KITS:%=build/tests/%_primitive_bench/results.txt) build/tests/settle/results.txt build/tests/python/results.txt
+		$(KITS:%=build/tests/%_primitive_bench/results.txt) $(KITS:%=build/tests/rings_%/results.txt) \
+		build/tests/settle/results.txt build/tests/secant/results.txt build/tests/python/results.txt
 
 test: own-tests
 	@$(MAKE) --no-print-directory signoff

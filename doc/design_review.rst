@@ -16,8 +16,8 @@ SKY130 are taken from the plan's design review. Those stand-in runs and that
 operating point are not part of this project, and we have not repeated them.
 
 The gm/ID tables, the sizing script with its bound checks and the 20 % proof
-exist. The VCO layout and its benches do not, so most covering rows are still
-marked as not built yet.
+exist, and so do the VCO layout and its carrier bench. The other benches do
+not, so many covering rows are still marked as not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -393,3 +393,56 @@ No requirement was eased.
        with 10 fF more on each tail node confirmed the size of the effect.
      - Sizing reports (sensitivity table), tests/test_sizing.py (swing within
        30 %, tail sensitivity against a schematic run).
+
+Extracted layout
+----------------
+
+The first VCO layout on both kits was extracted by the sign-off with RC,
+and the carrier bench ran on it at every corner in its short form
+(``signoff sim signoff/vco_KIT.toml carrier -D short=1``). The cases below
+come from those runs and from sizing/extracted.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 28
+     - high
+     - The tail node carries wiring that the balance does not hold: 23.1 fF
+       on SKY130 and 25.0 fF on SG13G2, mostly the mirror's output bus beside
+       its source bus and under its reference bar. The extracted rings run
+       19 % (SKY130) and 12 % (SG13G2) slower than the schematic with 15 fF
+       per output, so SKY130 meets 403.5 MHz only at ff and SG13G2 misses it
+       at ss.
+     - Not built. The sizing needs the tail's layout capacitance as an input
+       like the outputs', and the tail wants a shorter row than one 1:32
+       mirror.
+     - signoff/pending (sizing:tail_wiring, the power and swing rows).
+   * - 29
+     - high
+     - The SKY130 layout adds 19 to 21 fF per output against the 15 fF
+       estimate. Inside the primitives the drains couple to the common
+       source (2.3 fF per pair), the input pair's gate bar to the substrate
+       (1.6 fF), and the routing adds about 8 fF. With 19.8 fF the sizing
+       finds no size within the power target.
+     - A first floorplan with VSS shields beside tracks across the whole
+       VCO gave 35 to 66 fF and was redrawn: the columns now stand side by
+       side and the tracks cross between them, 1 um apart. Wider bus spaces
+       in the pairs were tried and raised the figure (19.8 against 19.0 fF).
+     - doc/extracted_KIT.rst, signoff/pending (sizing:layout_sky130).
+   * - 30
+     - medium
+     - The RC-extracted SKY130 VCO holds 7594 resistors, 5755 of them on VSS,
+       and one carrier deck ran about 45 times slower than on the schematic.
+       The SKY130 carrier bench alone took 93 CPU-minutes in its short form,
+       against the plan's 35 for the whole VCO sign-off of a kit.
+     - Not built. The supply networks of the rings, rails and filler set
+       the count. A 200 ns run of the proof bench on the extracted netlist
+       took 403 s, and 48 s with the VSS and VDD pieces merged into one node
+       each (a study run once, not kept in the project).
+     - CPU time of the VCO sign-off printed in CI.

@@ -13,6 +13,8 @@ define_fact corners     {mos_tt mos_ss mos_ff}
 define_fact spiceinit   {{osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi}}
 define_fact m1_area_min 0.09               ;# M1.d, um2
 define_fact m2_area_min 0.144              ;# M2.d, um2
+define_fact m3_area_min 0.144              ;# M3.d, um2
+define_fact m4_area_min 0.144              ;# M4.d, um2
 define_fact tap_area_min 0.122             ;# Act.d, um2
 define_fact implant_area_min 0.25          ;# pSD.k, um2
 define_fact via1_drawn_with_enclosure 1    ;# Magic's via1 holds the cut with its metal enclosure
@@ -35,6 +37,10 @@ define_layer poly_contact   pc
 define_layer metal1         metal1
 define_layer via1           via1
 define_layer metal2         metal2
+define_layer via2           via2
+define_layer metal3         metal3
+define_layer via3           via3
+define_layer metal4         metal4
 define_layer nwell          nwell
 
 # DESIGN RULES
@@ -78,3 +84,11 @@ define_rule nwell_encl_pdiff    NW.c        0.31
 define_rule nwell_to_ndiff      NW.d        0.31
 define_rule nwell_encl_ntap     NW.e        0.24
 define_rule nwell_to_ptap       NW.f        0.24
+define_rule via2_size           V2.a+V2.c   0.20   ;# Magic's via2 holds the cut with its metal enclosure
+define_rule via2_metal_ext      V2.c1       0.045  ;# more metal2 and metal3 around a drawn via2
+define_rule via3_size           V3.a+V3.c   0.20
+define_rule via3_metal_ext      V3.c1       0.045
+define_rule m3_width            M3.a        0.20
+define_rule m3_space            M3.b        0.21
+define_rule m4_width            M4.a        0.20
+define_rule m4_space            M4.b        0.21

@@ -14,6 +14,8 @@ define_fact spiceinit   {{set ngbehavior=hsa} {set ng_nomodcheck}}
 define_fact sweep_models continuous/        ;# gm/ID decks take only these files of a corner, to skip the slow legacy models
 define_fact m1_area_min 0.083              ;# m1.6, um2
 define_fact m2_area_min 0.0676             ;# m2.6, um2
+define_fact m3_area_min 0.24               ;# m3.6, um2
+define_fact m4_area_min 0.24               ;# m4.4a, um2
 define_fact tap_area_min 0.07011           ;# nsd.10b and psd.10b in Magic's rules, um2
 define_fact via1_drawn_with_enclosure 1    ;# Magic's via1 includes via.4a on both metals
 define_fact deep_nwell  1
@@ -37,6 +39,10 @@ define_layer local_via      mcon
 define_layer metal1         metal1
 define_layer via1           via1
 define_layer metal2         metal2
+define_layer via2           via2
+define_layer metal3         metal3
+define_layer via3           via3
+define_layer metal4         metal4
 define_layer nwell          nwell
 define_layer dnwell         dnwell
 
@@ -88,3 +94,11 @@ define_rule dnwell_width        dnwell.1    3.0
 define_rule dnwell_space        dnwell.2    6.3
 define_rule nwell_encl_dnwell   nwell.5a    0.4
 define_rule dnwell_encl_hole    nwell.6     1.03
+define_rule via2_size           via2.1a+via2.4 0.28 ;# Magic's via2 holds the cut with its metal2 enclosure
+define_rule via2_metal_ext      via2.4a     0.045  ;# more metal2 and metal3 around a drawn via2
+define_rule via3_size           via3.1+via3.4 0.32
+define_rule via3_metal_ext      via3.4      0.03
+define_rule m3_width            m3.1        0.30
+define_rule m3_space            m3.2        0.30
+define_rule m4_width            m4.1        0.30
+define_rule m4_space            m4.2        0.30

@@ -18,6 +18,7 @@ F_TARGET = 403.5
 SEARCH_TOLERANCE = 0.05          # MHz
 SEARCH_RUNS = 6
 TAIL_STUDY_FF = 10.0             # on each tail node, for the tail-node second opinion
+LAYOUT_ESTIMATE_FF = 15.0        # fF on each output, the layout estimate
 FIGURES = ("f_mhz", "swing_mvpp", "power_uw", "settled", "switch_on_off", "cm_out", "cm_switch")
 SPICE_ENVIRONMENT = {"MALLOC_TOP_PAD_": "268435456", "OMP_NUM_THREADS": "1"}
 
@@ -35,7 +36,7 @@ def sizes(kit):
     return values
 
 
-def design(kit, layout_ff=15.0):
+def design(kit, layout_ff=LAYOUT_ESTIMATE_FF):
     """The committed design of KIT, read back from its sizes file."""
     value = sizes(kit)
     number = lambda key: float(value[key])  # noqa: E731
@@ -192,7 +193,7 @@ def main():
     parser = argparse.ArgumentParser(description="frequency, swing and power over corners and bias")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--ibias", type=float, nargs="+", required=True, help="A")
-    parser.add_argument("--layout-ff", type=float, default=15.0)
+    parser.add_argument("--layout-ff", type=float, default=LAYOUT_ESTIMATE_FF)
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     arguments = parser.parse_args()
     kit = arguments.kit

@@ -21,27 +21,7 @@ proc spice_case {name} {
     set folder [file join $work $name]
     file mkdir $folder
     file copy -force [file join $cases $name.spice] [file join $folder deck.spice]
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1"
-    close $init
-
-    set here [pwd]
-    cd $folder
-    set start [clock milliseconds]
-    set failed [catch {exec ngspice -b deck.spice 2>@1} output options]
-    set elapsed [expr {[clock milliseconds] - $start}]
-    cd $here
-    set log [open [file join $folder run.log] w]
-    puts $log $output
-    close $log
-    puts "$name: $elapsed ms"
-
-    set status 0
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "none"}]
-    }
-    return [list $status $output]
+    return [run_bare_deck $folder $name]
 }
 
 proc run_case {name} {
@@ -64,20 +44,7 @@ proc expect_refused {name message} {
 # A name printed twice, or a value that is not a plain finite number,
 # reads as no value, so the expectation on it fails.
 proc value {figures name} {
-    set values {}
-    foreach {key item} $figures {
-        if {$key eq $name} {
-            lappend values $item
-        }
-    }
-    if {[llength $values] != 1} {
-        return ""
-    }
-    set item [lindex $values 0]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $item]} {
-        return ""
-    }
-    return $item
+    return [single_value $figures $name]
 }
 
 proc expect_value {figures name expected tolerance} {

@@ -69,3 +69,46 @@ proc figure {figures name} {
     }
     return $values
 }
+
+# One run of FOLDER/deck.spice with one thread and no kit models, for the
+# measure scripts' own cases; returns the exit status (0, the status of a
+# failed run, or none when ngspice did not exit by itself) and the output,
+# which also goes to FOLDER/run.log.
+proc run_bare_deck {folder name} {
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1"
+    close $init
+
+    set here [pwd]
+    cd $folder
+    set start [clock milliseconds]
+    set failed [catch {exec ngspice -b deck.spice 2>@1} output options]
+    set elapsed [expr {[clock milliseconds] - $start}]
+    cd $here
+    set log [open [file join $folder run.log] w]
+    puts $log $output
+    close $log
+    puts "$name: $elapsed ms"
+
+    set status 0
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "none"}]
+    }
+    return [list $status $output]
+}
+
+# The one value printed under NAME. A name printed twice, or a value that
+# is not a plain finite number, reads as no value, so an expectation on it
+# fails.
+proc single_value {figures name} {
+    set values [figure $figures $name]
+    if {[llength $values] != 1} {
+        return ""
+    }
+    set item [lindex $values 0]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $item]} {
+        return ""
+    }
+    return $item
+}

@@ -14,6 +14,15 @@ proc ring_smallest {kind} {
     return [list $smallest $reason]
 }
 
+# Metal1 of a drawn ring in its own grid units: the bottom, top, left and
+# right sides.
+proc ring_metal {name} {
+    if {![info exists ::guapo::ring_metal($name)]} {
+        error "no ring $name was drawn"
+    }
+    return $::guapo::ring_metal($name)
+}
+
 # Closed tap ring around the box (0, 0) to (W, H), with its inner edge on
 # the box edge. KIND is substrate (p+ tap to VSS), nwell (n+ tap in an
 # n-well that covers the box, to VDD) or deep (a deep n-well under the box,
@@ -131,6 +140,7 @@ proc ring {kit name kind w h args} {
         guapo::paint metal1 {*}$side
     }
     guapo::pin $net metal1 {*}[lindex $metal 0]
+    set ::guapo::ring_metal($name) $metal
 
     # WELLS
     switch $kind {

@@ -517,6 +517,7 @@ proc guapo::row_taps {type width row_end length dummies {floor {}}} {
         lassign [guapo::grow $y0 $y1 [guapo::rule nwell_width]] y0 y1
         guapo::paint nwell $x0 $y0 $x1 $y1
     }
+    set ::guapo::tap_boxes([magic::cellname list self]) $m1_boxes
     return $m1_boxes
 }
 

@@ -1,0 +1,19 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1798039717
+<< checkpaint >>
+rect -1594 -1575 3592 2028
+use ring_nested  ring_nested_0
+timestamp 1798039717
+transform 1 0 -284 0 1 -265
+box -50 -50 2616 1033
+use ring_smallest  ring_smallest_0
+timestamp 1798039717
+transform 1 0 -180 0 1 -161
+box -50 -50 2408 825
+use vco_tail_i  vco_tail_i_0
+timestamp 1798039717
+transform 1 0 0 0 1 0
+box -112 -93 2110 546
+<< end >>

@@ -1,0 +1,20 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1798039717
+<< checkpaint >>
+rect -1490 -1471 3488 1924
+rect 4732 -1490 8127 3488
+use ring_smallest  ring_smallest_0
+timestamp 1798039717
+transform 1 0 -180 0 1 -161
+box -50 -50 2408 825
+use tail_block_q  tail_block_q_0
+timestamp 1798039717
+transform 0 1 6203 1 0 0
+box -230 -211 2228 664
+use vco_tail_i  vco_tail_i_0
+timestamp 1798039717
+transform 1 0 0 0 1 0
+box -112 -93 2110 546
+<< end >>

@@ -1,0 +1,17 @@
+* a step with no frequency of the run, then with one that is not a number
+V1 a 0 1
+R1 a 0 1
+.control
+op
+set secant_target = 403.5e6
+set secant_tolerance = 50e3
+set secant_low = 0.7764e-6
+set secant_nominal = 0.9404e-6
+set secant_high = 1.204e-6
+set secant_runs = 5
+source $ROOT/design/common/secant.spice
+let secant_hz = fast
+source $ROOT/design/common/secant.spice
+print secant_count
+.endc
+.end
