@@ -70,35 +70,25 @@ build/netlist/%/vco.spice: design/%/vco.sch design/%/vco.sym design/%/delay_cell
 # A bench is a plain deck, so its top level is no subcircuit. xschem exits 10
 # on a bench because its sources sit in a code block and every labelled net
 # looks half connected, so the netlist itself is checked instead.
-benches: $(KITS:%=build/benches/%/tb_proof.spice) $(KITS:%=build/benches/%/tb_carrier.spice)
+BENCHES := proof carrier startup tuning quadrature lock
+benches: $(foreach kit,$(KITS),$(BENCHES:%=build/benches/$(kit)/tb_%.spice))
 
-build/benches/%/tb_proof.spice: design/%/tb_proof.sch design/%/vco.sym design/%/sizes.tcl kits/%.xschemrc \
+define bench_rule
+build/benches/%/tb_$(1).spice: design/%/tb_$(1).sch design/%/vco.sym design/%/sizes.tcl kits/%.xschemrc \
 		build/netlist/%/vco.spice
-	@mkdir -p $(@D) build/logs build/xschem/.xschem
-	@rm -f $@
-	@stage=bench_netlist_$*; $(TIME) sh -c 'HOME=$(CURDIR)/build/xschem $(XSCHEM) --rcfile kits/$*.xschemrc \
-		--tcl "source design/$*/sizes.tcl; set top_is_subckt 0" -o $(@D) -N $(@F) $< > build/logs/bench_netlist_$*.txt 2>&1; \
-		status=$$?; test $$status -eq 0 -o $$status -eq 10'
-	@test -s $@ || { cat build/logs/bench_netlist_$*.txt; echo "no bench netlist for $*"; exit 1; }
-	@! grep -n '?' $@ || { echo "unresolved text in $@"; exit 1; }
-	@grep -q '^\.endc' $@ && test "$$(tail -n 1 $@)" = ".end" || { echo "bench netlist $@ is cut short"; exit 1; }
-	@grep -q '^Ibias vdd ibias ' $@ || { echo "no Ibias line from vdd to ibias in $@"; exit 1; }
-	@copies=$$(echo 'source design/$*/sizes.tcl; puts $$::replica_switch_copies' | tclsh); \
-		test "$$(grep -c '^XMREPSWITCH' $@)" = "$$copies" || { echo "$@ does not hold $$copies replica switches"; exit 1; }
-
-build/benches/%/tb_carrier.spice: design/%/tb_carrier.sch design/%/vco.sym design/%/sizes.tcl kits/%.xschemrc \
-		build/netlist/%/vco.spice
-	@mkdir -p $(@D) build/logs build/xschem/.xschem
-	@rm -f $@
-	@stage=carrier_netlist_$*; $(TIME) sh -c 'HOME=$(CURDIR)/build/xschem $(XSCHEM) --rcfile kits/$*.xschemrc \
-		--tcl "source design/$*/sizes.tcl; set top_is_subckt 0" -o $(@D) -N $(@F) $< > build/logs/carrier_netlist_$*.txt 2>&1; \
-		status=$$?; test $$status -eq 0 -o $$status -eq 10'
-	@test -s $@ || { cat build/logs/carrier_netlist_$*.txt; echo "no bench netlist for $*"; exit 1; }
-	@! grep -n '?' $@ || { echo "unresolved text in $@"; exit 1; }
-	@grep -q '^\.endc' $@ && test "$$(tail -n 1 $@)" = ".end" || { echo "bench netlist $@ is cut short"; exit 1; }
-	@grep -q '^Ibias vdd ibias ' $@ || { echo "no Ibias line from vdd to ibias in $@"; exit 1; }
-	@copies=$$(echo 'source design/$*/sizes.tcl; puts $$::replica_switch_copies' | tclsh); \
-		test "$$(grep -c '^XMREPSWITCH' $@)" = "$$copies" || { echo "$@ does not hold $$copies replica switches"; exit 1; }
+	@mkdir -p $$(@D) build/logs build/xschem/.xschem
+	@rm -f $$@
+	@stage=$(1)_netlist_$$*; $$(TIME) sh -c 'HOME=$$(CURDIR)/build/xschem $$(XSCHEM) --rcfile kits/$$*.xschemrc \
+		--tcl "source design/$$*/sizes.tcl; set top_is_subckt 0" -o $$(@D) -N $$(@F) $$< > build/logs/$(1)_netlist_$$*.txt 2>&1; \
+		status=$$$$?; test $$$$status -eq 0 -o $$$$status -eq 10'
+	@test -s $$@ || { cat build/logs/$(1)_netlist_$$*.txt; echo "no bench netlist for $$*"; exit 1; }
+	@! grep -n '?' $$@ || { echo "unresolved text in $$@"; exit 1; }
+	@grep -q '^\.endc' $$@ && test "$$$$(tail -n 1 $$@)" = ".end" || { echo "bench netlist $$@ is cut short"; exit 1; }
+	@grep -q '^Ibias vdd ibias ' $$@ || { echo "no Ibias line from vdd to ibias in $$@"; exit 1; }
+	@copies=$$$$(echo 'source design/$$*/sizes.tcl; puts $$$$::replica_switch_copies' | tclsh); \
+		test "$$$$(grep -c '^XMREPSWITCH' $$@)" = "$$$$copies" || { echo "$$@ does not hold $$$$copies replica switches"; exit 1; }
+endef
+$(foreach bench,$(BENCHES),$(eval $(call bench_rule,$(bench))))
 
 # SCHEMATICS
 # The renders under doc/ are committed files, written by `make schematics`.
@@ -154,13 +144,24 @@ figures: tables
 # the full form, as a release and a review do.
 SHORT ?= 1
 
-signoff: layout netlists benches ring-check
+# The two VCO sign-offs run side by side, so that the cores that one
+# leaves idle at the end of a bench serve the other. Each log is printed
+# whole when both have ended.
+signoff: layout netlists benches ring-check extracted
 	@for kit in $(KITS); do \
 		stage=signoff_primitives_$$kit; \
 		$(TIME) signoff run signoff/primitives_$$kit.toml || exit 1; \
-		stage=signoff_vco_$$kit; \
-		$(TIME) signoff run signoff/vco_$$kit.toml -D short=$(SHORT) || exit 1; \
 	done
+	@mkdir -p build/logs
+	@for kit in $(KITS); do \
+		rm -f build/logs/signoff_vco_$$kit.txt build/logs/signoff_vco_$$kit.status; \
+		( stage=signoff_vco_$$kit; $(TIME) signoff run signoff/vco_$$kit.toml -D short=$(SHORT) \
+			> build/logs/signoff_vco_$$kit.txt 2>&1; echo $$? > build/logs/signoff_vco_$$kit.status ) & \
+	done; wait
+	@status=0; for kit in $(KITS); do \
+		cat build/logs/signoff_vco_$$kit.txt; \
+		test "$$(cat build/logs/signoff_vco_$$kit.status 2>/dev/null)" = 0 || { echo "VCO sign-off of $$kit failed"; status=1; }; \
+	done; exit $$status
 
 # OWN TESTS
 # Every suite's results file is deleted before its run, so a suite that
@@ -169,15 +170,20 @@ signoff: layout netlists benches ring-check
 # case fails, listed misses included, and the summary judges those.
 # EXTRACTED VCO
 # The sign-off's RC extraction alone, for the tests that compare the
-# extracted phase nodes with the schematic. The full sign-off writes the
-# same netlist again.
-extracted: $(KITS:%=build/signoff/vco_%/netlists/vco.spice)
+# extracted phase nodes with the schematic. The netlist is copied out,
+# because the full sign-off empties its folder when it starts.
+extracted: $(KITS:%=build/extracted/%/vco.spice)
 
-build/signoff/vco_%/netlists/vco.spice: build/layout/%/vco/done.txt build/netlist/%/vco.spice signoff/vco_%.toml
-	@mkdir -p build/logs
+build/extracted/%/vco.spice: build/layout/%/vco/done.txt build/netlist/%/vco.spice signoff/vco_%.toml
+	@mkdir -p build/logs $(@D)
+	@rm -f $@ build/signoff/vco_$*/netlists/vco.spice
 	@stage=extract_vco_$*; $(TIME) sh -c 'signoff run signoff/vco_$*.toml --only pex > build/logs/extract_vco_$*.txt 2>&1' \
 		|| { tail -n 30 build/logs/extract_vco_$*.txt; exit 1; }
-	@test -s $@ || { tail -n 30 build/logs/extract_vco_$*.txt; echo "no extracted VCO netlist for $*"; exit 1; }
+	@test -s build/signoff/vco_$*/netlists/vco.spice || { tail -n 30 build/logs/extract_vco_$*.txt; echo "no extracted VCO netlist for $*"; exit 1; }
+	@cp build/signoff/vco_$*/netlists/vco.spice $@
+
+# The measure scripts that the benches source, each with its own suite.
+MEASURE_SUITES := settle secant startup tuning quadrature lock
 
 own-tests: layout tables benches extracted
 	@for kit in $(KITS); do \
@@ -192,16 +198,20 @@ own-tests: layout tables benches extracted
 		stage=ring_tests_$$kit; \
 		$(TIME) sh -c "$(MAGIC) -rcfile kits/$$kit.magicrc tests/rings.tcl < /dev/null > build/logs/ring_tests_$$kit.txt 2>&1" || exit 1; \
 	done
-	@rm -f build/tests/settle/results.txt
-	@stage=settle_tests; $(TIME) sh -c 'tclsh tests/settle.tcl > build/logs/settle_tests.txt 2>&1'
-	@rm -f build/tests/secant/results.txt
-	@stage=secant_tests; $(TIME) sh -c 'tclsh tests/secant.tcl > build/logs/secant_tests.txt 2>&1'
+	@for suite in $(MEASURE_SUITES); do \
+		rm -f build/tests/$$suite/results.txt; \
+		stage=$${suite}_tests; \
+		$(TIME) sh -c "tclsh tests/$$suite.tcl > build/logs/$${suite}_tests.txt 2>&1"; \
+	done
 	@rm -f build/tests/python/results.txt
 	@stage=python_tests; $(TIME) sh -c '$(PYTHON) -m pytest -q -p no:cacheprovider tests > build/logs/python_tests.txt 2>&1' \
 		|| { status=$$?; test $$status -eq 1 || { tail -n 30 build/logs/python_tests.txt; echo "pytest exited $$status"; exit 1; }; }
 	@tclsh tests/summary.tcl $(KITS:%=build/tests/%/results.txt) $(KITS:%=build/tests/%_bench/results.txt) \
 		$(KITS:%=build/tests/%_primitive_bench/results.txt) $(KITS:%=build/tests/rings_%/results.txt) \
-		build/tests/settle/results.txt build/tests/secant/results.txt build/tests/python/results.txt
+		$(MEASURE_SUITES:%=build/tests/%/results.txt) build/tests/python/results.txt
 
-test: own-tests
-	@$(MAKE) --no-print-directory signoff
+# The own tests and the sign-off run side by side. The sign-off waits for
+# the extraction that the own tests read, because each sign-off run empties
+# the folder that the extraction writes.
+test:
+	@$(MAKE) --no-print-directory -j 4 own-tests signoff

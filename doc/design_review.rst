@@ -16,8 +16,9 @@ SKY130 are taken from the plan's design review. Those stand-in runs and that
 operating point are not part of this project, and we have not repeated them.
 
 The gm/ID tables, the sizing script with its bound checks and the 20 % proof
-exist, and so do the VCO layout and its carrier bench. The other benches do
-not, so many covering rows are still marked as not built yet.
+exist, and so do the VCO layout and its startup, tuning, carrier,
+quadrature and lock benches. The noise bench, the views and the crossings
+study do not, and the rows that wait for them are marked as not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +39,7 @@ not, so many covering rows are still marked as not built yet.
      - The tail is sized with the large-signal Gm at the design swing. The load
        split is chosen for 300 mVpp at IBIAS_min at the weakest corner.
      - Swing bound and large-signal prediction in the sizing reports. Swing row
-       at six corners (not built yet).
+       at six corners.
    * - 2
      - high
      - Together, the power limit (33.3 uA on both kits) and the swing bound hold
@@ -60,7 +61,7 @@ not, so many covering rows are still marked as not built yet.
        benches about 20 mV. Ctot / abs(G) is held to 60 ns or less at the
        weakest corner and IBIAS_min.
      - Start-up bound of the sizing script and its kick in the proof bench.
-       Startup row (not built yet).
+       Startup row.
    * - 4
      - high
      - The budget counted 300 ns runs and 80 Monte Carlo runs. Real runs must
@@ -71,7 +72,7 @@ not, so many covering rows are still marked as not built yet.
        is a one-run bench of its own at IBIAS_nom. Searches are seeded secant
        searches of 4 runs at most. Only the measured pins are saved. The
        extracted run time is measured on the first layout.
-     - CPU time of each stage, printed by CI (not built yet).
+     - CPU time of each stage, printed by CI.
    * - 5
      - high
      - An NMOS injection switch with its gate at VDD is within about 0.1 V of
@@ -80,7 +81,7 @@ not, so many covering rows are still marked as not built yet.
      - PMOS pass devices gated by the active-low INJENB. The bench's injection
        source has a finite parallel resistance, and the lock bench prints the
        INJP swing.
-     - Lock row at ss 25 C and the INJP swing figure (not built yet).
+     - Lock row at ss 25 C and the INJP swing figure.
    * - 6
      - medium
      - Over a 4:1 IBIAS range the load gm/ID falls at the top while Gds/I does
@@ -90,7 +91,7 @@ not, so many covering rows are still marked as not built yet.
        sizing script checks the sign of G at both ends of the range at every
        corner.
      - G sign at both ends of the range at every corner, in the sizing
-       script. tune_steps row (not built yet).
+       script. tune_steps row.
    * - 7
      - medium
      - A two-fold wider cross-coupled PMOS moves the frequency by 10 to 20 %.
@@ -100,8 +101,8 @@ not, so many covering rows are still marked as not built yet.
        holds the frequency at IBIAS_nom within 5 % of 403.5 MHz at tt and 37 C.
        If no row fails even then, the fault is listed as a miss and the design
        is left as it is.
-     - Fault entry for the widened cross-coupled PMOS (not built yet). Centre
-       row (not built yet).
+     - Fault entry for the widened cross-coupled PMOS. Centre
+       row.
    * - 8
      - medium
      - When the ring does not oscillate, every zero-crossing measure fails and
@@ -111,7 +112,7 @@ not, so many covering rows are still marked as not built yet.
      - A bench prints a failing value for a dead oscillator (bad_steps counts
        it) and lists such measures in may_fail. The uncrossed link fails
        spec:tune_steps. The lock error is printed as a magnitude.
-     - Uncrossed-link fault (not built yet). Lock row (not built yet).
+     - Uncrossed-link fault. Lock row.
    * - 9
      - medium
      - At 90 % of the final amplitude the frequency still drifts by several
@@ -119,7 +120,7 @@ not, so many covering rows are still marked as not built yet.
      - A value is accepted when two 25-cycle windows agree within 0.02 % in
        frequency and 1 % in amplitude, with at most 8 extra windows. Injection
        starts where the search measured, and the offset reached is printed.
-     - lock.offset_mhz figure (not built yet).
+     - lock.offset_mhz figure.
    * - 10
      - medium
      - netgen merges decap devices whose gates are on VDD and compares their
@@ -127,7 +128,7 @@ not, so many covering rows are still marked as not built yet.
        tiles also slow every extracted run.
      - The filler boxes and their device count are fixed in the sizes file,
        with a few long-finger devices in each box.
-     - VCO LVS and CPU time (not built yet).
+     - VCO LVS and CPU time.
    * - 11
      - medium
      - A ring check that counts closed p+ loops around a tail also counts
@@ -136,7 +137,7 @@ not, so many covering rows are still marked as not built yet.
      - The check looks only in a band at a fixed clearance around each tail
        mirror. Fixtures cover a ring deleted inside filler and an outer ring
        that is present.
-     - Ring-check tests and the deleted-ring fault (not built yet).
+     - Ring-check tests and the deleted-ring fault.
    * - 12
      - medium
      - The sizing prediction put the layout estimate in Ctot although the
@@ -147,8 +148,8 @@ not, so many covering rows are still marked as not built yet.
        estimate is to be compared with the phase-node capacitance of the
        extracted netlist.
      - Sizing proof test (tests/test_sizing.py), a listed miss on both kits.
-       The comparison with the extracted capacitance is not built yet
-       (sizing:layout_estimate in signoff/pending).
+       The comparison with the extracted capacitance is in
+       doc/extracted_KIT.rst (sizing:layout_sky130 in signoff/pending).
    * - 13
      - medium
      - The two reference halves are in parallel and each carries IBIAS / 2. A
@@ -157,7 +158,7 @@ not, so many covering rows are still marked as not built yet.
      - Each mirror is drawn at 1:2N. The carrier bench prints the VDD current
        divided by 2 IBIAS.
      - Tail mirrors of 1:2N in the schematics of both kits. Carrier bench
-       figure and tune_high row (not built yet).
+       figure and tune_high row.
 
 Second review
 -------------
@@ -211,7 +212,7 @@ descriptions and the pending list.
      - A search that ends more than 50 kHz from its target prints out-of-limit
        values for lock.f_err_ppm, carrier.p_supply_uw and carrier.swing_mvpp.
        The short form does the same.
-     - not built yet, listed in signoff/pending
+     - The carrier and lock benches (bench:search_miss is closed).
    * - 16
      - Quadrature is never measured with injection on, where the I and Q loads
        differ. With INJENB low, IP and IN see the switch channel, the INJP and
@@ -224,7 +225,9 @@ descriptions and the pending list.
      - We add a quadrature measurement in the locked state at tt, with a stated
        injection source resistance and capacitance, held to the same 5 degrees.
        The Q-side dummy switches are gated by INJENB into a matching load.
-     - not built yet, listed in signoff/pending
+     - The lock bench prints lock.quadrature_deg, which no row holds yet,
+       because the ring does not run with INJENB low (case 31). Listed as
+       bench:quadrature_locked in signoff/pending.
 
 Review of the changed load and sizing
 -------------------------------------
@@ -292,7 +295,7 @@ Case 19 was partly refuted by a schematic run.
        conductance at every corner, body effect included. SKY130 uses NMOS
        pass devices behind an inverter of INJENB, SG13G2 uses PMOS.
      - Sizing reports (injection table), tests/test_sizing.py (ratio just past
-       10 in both orders), LVS and the lock bench (not built yet). The
+       10 in both orders), LVS and the lock bench. The
        switch primitive's bench then found the SKY130 device of 2 x 0.75 um
        at 99.6 uS at ss 45 C on its schematic netlist, because the pass table
        holds a 2 um device and narrow fingers conduct less per um. The
@@ -413,16 +416,18 @@ come from those runs and from sizing/extracted.py.
      - Covered by
    * - 28
      - high
-     - The tail node carries wiring that the balance does not hold: 23.1 fF
+     - The tail node carried wiring that the balance does not hold: 23.1 fF
        on SKY130 and 25.0 fF on SG13G2, mostly the mirror's output bus beside
-       its source bus and under its reference bar. The extracted rings run
+       its source bus and under its reference bar. The extracted rings ran
        19 % (SKY130) and 12 % (SG13G2) slower than the schematic with 15 fF
-       per output, so SKY130 meets 403.5 MHz only at ff and SG13G2 misses it
-       at ss.
-     - Not built. The sizing needs the tail's layout capacitance as an input
-       like the outputs', and the tail wants a shorter row than one 1:32
-       mirror.
-     - signoff/pending (sizing:tail_wiring, the power and swing rows).
+       per output.
+     - The mirror is drawn with its output bus alone on the side that faces
+       the pair, one metal3 trunk joins it to the pair's source, and on
+       SKY130 the strips leave the rows on local interconnect. The tail
+       nodes now carry 11.1 fF (SKY130) and 11.2 fF (SG13G2). The sizing
+       still holds no tail wiring.
+     - signoff/pending (sizing:tail_wiring, the centre, power and swing
+       rows).
    * - 29
      - high
      - The SKY130 layout adds 19 to 21 fF per output against the 15 fF
@@ -437,12 +442,24 @@ come from those runs and from sizing/extracted.py.
      - doc/extracted_KIT.rst, signoff/pending (sizing:layout_sky130).
    * - 30
      - medium
-     - The RC-extracted SKY130 VCO holds 7594 resistors, 5755 of them on VSS,
-       and one carrier deck ran about 45 times slower than on the schematic.
-       The SKY130 carrier bench alone took 93 CPU-minutes in its short form,
-       against the plan's 35 for the whole VCO sign-off of a kit.
-     - Not built. The supply networks of the rings, rails and filler set
-       the count. A 200 ns run of the proof bench on the extracted netlist
-       took 403 s, and 48 s with the VSS and VDD pieces merged into one node
-       each (a study run once, not kept in the project).
+     - The RC-extracted SKY130 VCO held 7594 resistors, 5755 of them on VSS,
+       one per contact cut of the rings, rails and filler, and one carrier
+       deck ran about 45 times slower than on the schematic.
+     - KLU is the solver of every sign-off run (a quarter of the default
+       solver's time on SKY130, 0.02 % apart in frequency on SG13G2). The
+       VCO's rings and filler draw single cuts 5 um apart, which leaves
+       2763 resistors. Both kits now cost about 3.6 CPU-minutes per
+       simulated microsecond, and the whole VCO sign-off is still well over
+       the plan's 35 CPU-minutes per kit.
      - CPU time of the VCO sign-off printed in CI.
+   * - 31
+     - high
+     - With INJENB low and no injection the ring does not oscillate on
+       either kit, at every corner on the schematic and at tt 25 C on the
+       extracted SG13G2 netlist. Each phase node then sees its source
+       network (100 kohm in parallel with 20 fF) through the pass device,
+       and the sizing compares the pass conductance only with the 100 kohm.
+       With the 20 fF taken out the ring runs again.
+     - Not built. The sizing must hold the enabled networks in the balance
+       of the locked state.
+     - signoff/pending (the lock row, bench:quadrature_locked).

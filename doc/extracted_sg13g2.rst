@@ -15,32 +15,32 @@ We measure the capacitance of each phase node of the VCO twice on the proof benc
      - Wiring capacitors (fF)
    * - IP
      - 20.61
-     - 33.86
-     - 13.24
-     - 12.31
+     - 33.32
+     - 12.71
+     - 11.72
    * - IN
      - 20.61
-     - 34.50
-     - 13.88
-     - 12.82
+     - 33.99
+     - 13.38
+     - 12.35
    * - QP
      - 20.61
-     - 34.41
-     - 13.79
-     - 12.50
+     - 33.95
+     - 13.34
+     - 11.96
    * - QN
      - 20.61
-     - 35.24
-     - 14.62
-     - 13.10
+     - 34.73
+     - 14.12
+     - 12.64
 
-- The sizing took 15 fF per output for the layout. The layout part measured here is 13.2 to 14.6 fF, on average 0.93 times the estimate.
-- The sizing's Ctot at tt 27 C and IBIAS_nom is 36.55 fF with the estimate and 21.55 fF without it. The extracted IP node measures 33.86 fF.
-- The mean layout part of the four nodes, 13.9 fF, is the figure that ``sizing/maneatis.py --layout-ff`` takes in place of the estimate.
+- The sizing took 15 fF per output for the layout. The layout part measured here is 12.7 to 14.1 fF, on average 0.89 times the estimate.
+- The sizing's Ctot at tt 27 C and IBIAS_nom is 36.55 fF with the estimate and 21.55 fF without it. The extracted IP node measures 33.32 fF.
+- The mean layout part of the four nodes, 13.4 fF, is the figure that ``sizing/maneatis.py --layout-ff`` takes in place of the estimate.
 - The wiring column sums the extracted capacitors with one terminal on the node or on one of its pieces. It holds no device capacitance, and it counts the coupling to the opposite output once, where the differential drive sees it twice.
-- The extracted C at 400 MHz differs from the figure at 100 MHz by at most 0.02 fF.
+- The extracted C at 400 MHz differs from the figure at 100 MHz by at most 0.01 fF.
 
 Run
 ---
 
-Written by ``python3 sizing/extracted.py --kit sg13g2`` from build/signoff/vco_sg13g2/netlists/vco.spice (sha256 cb4676d5b5e987a8) on the sizes of digest b81e56889f7070a5.
+Written by ``python3 sizing/extracted.py --kit sg13g2`` from build/signoff/vco_sg13g2/netlists/vco.spice (sha256 66a8f8aa6c44cff4) on the sizes of digest b81e56889f7070a5.

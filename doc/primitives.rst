@@ -10,7 +10,7 @@ does not match the technology Magic has loaded is refused.
 Common-centroid pair
 --------------------
 
-``pair KIT NAME W L FINGERS ?-type nmos|pmos? ?-common S|D? ?-dummies 1|0?``
+``pair KIT NAME W L FINGERS ?-type nmos|pmos? ?-common S|D? ?-dummies 1|0? ?-metal1 full|end?``
 
 W is the width of one finger and FINGERS the fingers of each device, an even
 number. The gates lie along one diffusion row in ABBA order. A diffusion
@@ -26,6 +26,8 @@ strip between an A and a B gate carries the common net (S by default, D with
   serves one A and one B finger and A keeps the two end strips.
 - An own strip that serves two fingers gets two contact columns, so its
   resistance per finger equals that of an end strip.
+- ``-metal1 end`` passes the row's option of that name on (see Shared device
+  row). The VCO's input pair uses it.
 - End dummies are on by default. Each dummy is shorted to its neighbouring
   strip and its gate is tied to the body at both ends of the row, so LVS
   drops it.
@@ -61,7 +63,7 @@ the pair does not draw. That row stays in signoff/pending.
 Current mirror
 --------------
 
-``mirror KIT NAME W L FINGERS ?-type nmos|pmos? ?-ratio N?``
+``mirror KIT NAME W L FINGERS ?-type nmos|pmos? ?-ratio N? ?-out_side gate|opposite?``
 
 FINGERS is the number of reference fingers and the output has N times as
 many, all of width W. The reference sits at the centre of one row with half
@@ -83,6 +85,13 @@ metal1 to the metal1 bar over it, so the reference is a diode.
   both ends of the row, as in the pair, so LVS drops it.
 - Body taps sit at both ends of the row, with a tie bar on a long row (see
   Shared device row), and a PMOS mirror sits in its own n-well.
+- By default the S bus and then the OUT bus lie above the row, under the gate
+  bar. With ``-out_side opposite`` the gates hang from a bar below the row,
+  the S bus lies between the row and that bar, and the OUT bus lies alone
+  above the row. The reference drains then fall to the bar. The strips also
+  take ``-metal1 end`` of the row. This keeps the output off the source bus,
+  the gate bar and most of the source strips, and the VCO's tail mirrors are
+  drawn this way.
 
 .. list-table:: Mirror pins
    :header-rows: 1
@@ -161,7 +170,19 @@ because its rows carry their tap strip and poly bar inside the filler's box.
   from its mirror image below it, each strapped by a contact over every gate
   or by one contact at the bar's centre.
 - Strips reach metal2 buses above or below the row. The buses on the two
-  sides are mirror images about the row's centre line.
+  sides are mirror images about the row's centre line. Strips of the gate net
+  reach the bar above the row, or the bar below it when every gate hangs
+  there.
+- By default each strip carries metal1 over its whole contact column. With
+  ``-metal1 end``, on a kit with local interconnect (SKY130), the local
+  interconnect carries each strip out of the row, a local via sits under each
+  via1 at the bus edge nearer the row, and metal1 is only a pad there. A strip
+  of the gate net keeps a metal1 stub from the end of its column to the bar.
+  Most of a row's coupling between neighbouring strips is their metal1 side
+  by side along the finger, so this cuts it. The local via sits at the bus
+  edge rather than its centre, because centred its local interconnect would
+  come closer than the local spacing to that of the gate bar. On SG13G2,
+  which has no local interconnect, the option draws the default strips.
 - The row returns the lowest edge of its poly, poly contacts, metal1 and
   local interconnect, which the tie bar below must clear.
 

@@ -5,7 +5,7 @@ Sizing on SG13G2
 
 The delay cells follow the two-cell Maneatis method of "A 26 Microwatt, Two-Stage VCO and Mixer
 for Direct DPSK Conversion in MedRadio" (section 4.2 and appendix E), run on the gm/ID tables.
-This report was written by ``python3 sizing/maneatis.py --kit sg13g2 --pair-w 0.75 --load-l 0.18 --diode-w 0.35 --g-ratio 0.075 --pair-gmid 16 --ratio-n 16 --switch-density 5.586e-08``.
+This report was written by ``python3 sizing/maneatis.py --kit sg13g2 --pair-w 0.75 --load-l 0.18 --diode-w 0.35 --g-ratio 0.075 --pair-gmid 16 --ratio-n 16 --switch-density 5.586e-08 --ibias-min 6.0e-07 --ibias-max 1.212e-06``.
 
 .. image:: schematic_sg13g2_delay_cell.svg
 
@@ -53,7 +53,7 @@ Sizes
      - 2
      - bench load, two per output, source and drain from the replica
 
-The tail current of a cell is N = 16 times IBIAS, and IBIAS runs from 0.622 uA to 1.212 uA, nominally 0.912 uA (1.95:1).
+The tail current of a cell is N = 16 times IBIAS, and IBIAS runs from 0.600 uA to 1.212 uA, nominally 0.912 uA (2.02:1).
 
 Method as run
 -------------
@@ -212,7 +212,7 @@ Bounds and margins
      - -0.077
      - negative and above -1
    * - start-up Ctot / abs(G), worst corner at IBIAS_min
-     - 6.56 ns
+     - 6.69 ns
      - at most 60 ns
 
 Checks at both ends of the range:
@@ -229,52 +229,52 @@ Checks at both ends of the range:
      - Predicted swing at min (mVpp)
      - Predicted swing at max (mVpp)
    * - tt 25 C
-     - -0.087
+     - -0.088
      - -0.072
-     - 0.232
+     - 0.236
      - 0.155
-     - 4.16
-     - 362
+     - 4.23
+     - 360
      - 409
    * - tt 45 C
-     - -0.080
-     - -0.066
-     - 0.254
+     - -0.081
+     - -0.067
+     - 0.258
      - 0.175
-     - 4.61
-     - 358
+     - 4.69
+     - 356
      - 403
    * - ss 25 C
-     - -0.100
+     - -0.101
      - -0.083
-     - 0.125
+     - 0.129
      - 0.050
-     - 3.40
-     - 378
+     - 3.46
+     - 376
      - 444
    * - ss 45 C
-     - -0.094
+     - -0.095
      - -0.078
-     - 0.147
+     - 0.150
      - 0.069
-     - 3.72
-     - 378
+     - 3.78
+     - 376
      - 435
    * - ff 25 C
-     - -0.064
+     - -0.065
      - -0.056
-     - 0.339
+     - 0.343
      - 0.262
-     - 5.74
-     - 311
+     - 5.85
+     - 309
      - 361
    * - ff 45 C
      - -0.058
      - -0.050
-     - 0.362
+     - 0.366
      - 0.283
-     - 6.56
-     - 303
+     - 6.69
+     - 301
      - 352
 
 Predictions against the schematic

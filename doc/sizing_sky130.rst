@@ -5,7 +5,7 @@ Sizing on SKY130
 
 The delay cells follow the two-cell Maneatis method of "A 26 Microwatt, Two-Stage VCO and Mixer
 for Direct DPSK Conversion in MedRadio" (section 4.2 and appendix E), run on the gm/ID tables.
-This report was written by ``python3 sizing/maneatis.py --kit sky130 --pair-w 1.0 --g-ratio 0.08 --pair-gmid 18 --ratio-n 16 --switch-density 2.08e-8``.
+This report was written by ``python3 sizing/maneatis.py --kit sky130 --pair-w 1.0 --g-ratio 0.08 --pair-gmid 18 --ratio-n 16 --switch-density 2.08e-8 --ibias-min 7.764e-07 --ibias-max 1.6e-06``.
 
 .. image:: schematic_sky130_delay_cell.svg
 
@@ -53,7 +53,7 @@ Sizes
      - 2
      - bench load, two per output, source and drain from the replica
 
-The tail current of a cell is N = 16 times IBIAS, and IBIAS runs from 0.776 uA to 1.204 uA, nominally 0.940 uA (1.55:1).
+The tail current of a cell is N = 16 times IBIAS, and IBIAS runs from 0.776 uA to 1.600 uA, nominally 0.940 uA (2.06:1).
 
 Method as run
 -------------
@@ -230,52 +230,52 @@ Checks at both ends of the range:
      - Predicted swing at max (mVpp)
    * - tt 25 C
      - -0.080
-     - -0.080
+     - -0.077
      - 0.230
-     - 0.178
+     - 0.141
      - 3.84
      - 344
-     - 388
+     - 419
    * - tt 45 C
      - -0.073
-     - -0.075
+     - -0.072
      - 0.276
-     - 0.221
+     - 0.182
      - 4.34
      - 340
-     - 384
+     - 413
    * - ss 25 C
      - -0.094
-     - -0.094
+     - -0.091
      - 0.167
-     - 0.114
+     - 0.077
      - 3.37
      - 394
-     - 455
+     - 518
    * - ss 45 C
      - -0.087
-     - -0.088
+     - -0.086
      - 0.212
-     - 0.157
+     - 0.118
      - 3.73
      - 387
-     - 443
+     - 489
    * - ff 25 C
      - -0.065
-     - -0.066
+     - -0.063
      - 0.299
-     - 0.247
+     - 0.210
      - 4.63
      - 304
-     - 340
+     - 362
    * - ff 45 C
      - -0.059
-     - -0.060
+     - -0.058
      - 0.345
-     - 0.290
+     - 0.252
      - 5.40
      - 302
-     - 338
+     - 360
 
 Predictions against the schematic
 ---------------------------------

@@ -20,7 +20,10 @@ its tail.
 Each delay cell is drawn from the bottom as:
 
 - the tail mirror (1:2N with one reference finger and end dummies) in its
-  own closed substrate ring at the least clearance;
+  own closed substrate ring at the least clearance, with half a micron more
+  above it. The mirror is drawn with ``-out_side opposite``, so its gate bar
+  and S bus lie at the bottom next to the VSS rail and its OUT bus alone at
+  the top, facing the pair;
 - over the mirror's inner end, the input pair M3/M6 in a substrate ring of
   its own;
 - the cross-coupled loads M2/M5 and above them the diode loads M1/M4, both
@@ -38,8 +41,10 @@ Routing
   the pair rows, from the pair up to the top edge, where they are the pins
   IP, IN, QP and QN. Each pair's A bus reaches right and its B bus left, so
   that no via2 lands beside another bus.
-- The tail node runs from both source buses of the pair to the mirror's
-  output bus on two trunks, one on each side.
+- The tail node runs on one metal3 trunk from the pair's source bus below
+  its row straight down to the mirror's output bus, left of the lower input
+  gate's stack. The pair's source strips join its two source buses. The pair
+  is drawn with ``-metal1 end``.
 - The four phase nodes cross between the columns on metal4 tracks over the
   input pairs, 1 um apart. Each output trunk meets its own track, and each
   input pad of a pair rises or falls on metal3 to the track it takes.
@@ -85,14 +90,16 @@ Checks
 ------
 
 - ``signoff run signoff/vco_KIT.toml`` runs drc, lvs and pex on the cell and
-  the carrier bench on the RC-extracted netlist.
+  the benches on the RC-extracted netlist.
 - layout/check_rings.tcl counts the closed substrate rings in a band 1.5 um
   wide around each tail mirror and fails unless each tail has exactly one.
   ``make ring-check`` runs it on both kits. Its fixtures are in
   tests/cases/rings/, drawn by their generator there.
-- Three planted faults run with the sign-off: the tail fingers at half width
+- Five planted faults run with the sign-off: the tail fingers at half width
   in the generator only (lvs), the crossed link left open at cell I's input
-  (lvs), and cell Q's tail ring left out (the ring check).
+  (lvs), cell Q's tail ring left out (the ring check), the cross-coupled
+  loads widened two-fold in the sizes file, and the crossed link uncrossed
+  in the schematic and the layout (the spec rows of doc/vco_benches.rst).
 
 Figures
 -------
@@ -104,15 +111,15 @@ Figures
      - Area
      - Limit
    * - SKY130
-     - 3297.1 um2
+     - 3308.4 um2
      - 6400 um2
    * - SG13G2
-     - 4420.9 um2
+     - 4447.1 um2
      - 6400 um2
 
 The extracted phase-node capacitance is in doc/extracted_KIT.rst, written
 by ``python3 sizing/extracted.py --kit KIT``. The layout part per node is
-19.0 to 20.7 fF on SKY130 and 13.2 to 14.6 fF on SG13G2, against the 15 fF
+17.9 to 19.5 fF on SKY130 and 12.7 to 14.1 fF on SG13G2, against the 15 fF
 that the sizing took. The N outputs carry about 0.8 fF more than the P
 outputs on both kits, because the A device of each pair, which drives the
 N output, keeps the end strips of its row.
@@ -126,78 +133,63 @@ Carrier on the extracted VCO
 ----------------------------
 
 ``signoff sim signoff/vco_KIT.toml carrier -D short=1`` ran the carrier
-bench on the RC-extracted netlist at every corner. The search holds IBIAS
-inside the datasheet range, so where 403.5 MHz lies outside it the search
-ends at IBIAS_max and the bench prints the out-of-range power and swing.
+bench on the RC-extracted netlist of this layout at every corner, with the
+bias ranges before they moved (SKY130 IBIAS_max 1.204 uA). Where 403.5 MHz
+lies outside the range the search ends at its end and the bench prints the
+out-of-range power and swing.
 
 .. list-table:: Carrier figures, short form
    :header-rows: 1
 
    * - Corner
-     - SKY130 f (MHz)
      - SKY130 power (uW)
      - SKY130 swing (mVpp)
-     - SG13G2 f (MHz)
      - SG13G2 power (uW)
      - SG13G2 swing (mVpp)
    * - tt 37 C
-     - 376.8 at IBIAS_max
-     - out of range
-     - out of range
-     - 403.48
-     - 44.2
-     - 637.3
+     - 62.7
+     - 420.7
+     - 33.5
+     - 433.2
    * - tt 25 C
-     - 372.3 at IBIAS_max
-     - out of range
-     - out of range
-     - 403.46
-     - 44.9
-     - 651.9
+     - 62.6
+     - 426.2
+     - 33.6
+     - 440.3
    * - tt 45 C
-     - 379.1 at IBIAS_max
-     - out of range
-     - out of range
-     - 403.50
-     - 43.7
-     - 627.2
+     - 62.9
+     - 418.0
+     - 33.4
+     - 428.5
    * - ss 25 C
-     - 297.1 at IBIAS_max
+     - 353.4 MHz at IBIAS_max
      - out of range
-     - out of range
-     - 350.2 at IBIAS_max
-     - out of range
-     - out of range
+     - 36.3
+     - 508.2
    * - ss 45 C
-     - 308.3 at IBIAS_max
+     - 364.2 MHz at IBIAS_max
      - out of range
-     - out of range
-     - 362.1 at IBIAS_max
-     - out of range
-     - out of range
+     - 36.0
+     - 497.6
    * - ff 25 C
-     - 403.51
-     - 58.8
-     - 392.9
-     - 403.54
-     - 37.1
-     - 500.1
+     - 53.7
+     - 326.5
+     - 30.1
+     - 349.6
    * - ff 45 C
-     - 403.51
-     - 59.6
-     - 387.1
-     - 403.48
-     - 36.1
-     - 473.0
+     - 54.9
+     - 324.4
+     - 405.4 MHz at IBIAS_min
+     - out of range
 
-- At IBIAS_nom and tt 37 C the extracted rings run at 317.9 MHz (SKY130)
-  and 361.9 MHz (SG13G2), against 393.1 and 410.8 MHz on the schematic with
-  15 fF per output (carrier bench, tt 37 C).
-- The tail nodes carry 23.1 fF (SKY130) and 25.0 fF (SG13G2) of wiring,
-  which the sizing's balance does not hold. This, more than the outputs'
-  layout capacitance, slows the extracted ring (design review, case 28).
-- The VDD current over 2 IBIAS reads 15.2 to 15.9 on SKY130 and 16.8 to
-  20.1 on SG13G2, against N + 1/2 = 16.5 times the mirrors' own ratio.
-- CPU time, user and system: the carrier bench at its seven runs took
-  93 minutes on SKY130 and 27 minutes on SG13G2. One deck on the schematic
-  took 17 s (SKY130) and 30 s (SG13G2) in the short form.
+- At IBIAS_nom and tt 37 C the extracted rings run at 352.8 MHz (SKY130)
+  and 432.3 MHz (SG13G2), against 393.1 and 410.8 MHz on the schematic with
+  15 fF per output.
+- The tail nodes carry 11.1 fF (SKY130) and 11.2 fF (SG13G2) of wiring.
+  The first drawing, with the mirror's output bus beside its source bus and
+  under its reference bar, gave 23.1 and 25.0 fF, and its rings ran at 317.9
+  and 361.9 MHz (design review, case 28).
+- The rings, the pairs' and loads' rings and the filler draw single contact
+  cuts 5 um apart (``-cut_pitch``), which took the SKY130 extracted netlist
+  from 7594 to 2763 resistors (design review, case 30).
+- The other benches are in doc/vco_benches.rst.

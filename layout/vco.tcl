@@ -189,23 +189,29 @@ set reference_ratio [expr {$::mirror_output_fingers / $::mirror_reference_finger
 # The pairs go without end dummies: the pair's dummies share the A
 # device's end strips, so they would load OUTN alone and unbalance the
 # two outputs of each cell.
-pair $kit vco_pair $::pair_w $::pair_l $::pair_fingers -type nmos -common S -dummies 0
+pair $kit vco_pair $::pair_w $::pair_l $::pair_fingers -type nmos -common S -dummies 0 -metal1 end
 pair $kit vco_diode $::diode_w $::diode_l $::diode_fingers -type pmos -common S -dummies 0
 pair $kit vco_cross $::cross_w $::cross_l $::cross_fingers -type pmos -common S -dummies 0
 foreach phase {i q} {
-    mirror $kit vco_tail_$phase $::mirror_w $::mirror_l $::mirror_reference_fingers -type nmos -ratio $reference_ratio
+    mirror $kit vco_tail_$phase $::mirror_w $::mirror_l $::mirror_reference_fingers -type nmos -ratio $reference_ratio -out_side opposite
 }
 switch_device $kit vco_injection $::injection_w $::injection_l $::injection_fingers -type $::injection_type
 if {[info exists ::inverter_nmos_w]} {
     switch_device $kit vco_inverter_n $::inverter_nmos_w $::inverter_l 1 -type nmos
     switch_device $kit vco_inverter_p $::inverter_pmos_w $::inverter_l 1 -type pmos
 }
+# The rings and the filler carry almost no current, so their contact rows
+# are thinned to single cuts 5 um apart, which spares the extracted netlist
+# thousands of resistors. The device rows' own taps and the filler's tap
+# rows keep every diffusion within the latch-up distance of a tap contact.
+set sparse_cut_pitch 5.0
+
 # The filler is split in two halves, one at each end of the VCO.
 if {$::decap_count % 2} {
     error "the filler's device count $::decap_count does not split into two halves"
 }
 set decap_size [decap_box $kit $::decap_w $::decap_l $::decap_fingers [expr {$::decap_count / 2}]]
-decap $kit vco_decap {*}$decap_size -w $::decap_w -l $::decap_l
+decap $kit vco_decap {*}$decap_size -w $::decap_w -l $::decap_l -cut_pitch $sparse_cut_pitch
 
 # RINGS
 # Each ring closes at the clearance around what it guards. The pair's ring
@@ -232,22 +238,25 @@ lassign [vco::size $diode_box] diode_w diode_h
 lassign [vco::size $cross_box] cross_w cross_h
 
 # Trunks of the delay cell, as x offsets from the centre line of its pair
-# and loads: OUTN and OUTP outside the widest pair row, the tail node
-# farther out.
+# and loads: OUTN and OUTP outside the widest pair row. The pair and load
+# rings clear one more pitch beyond them.
 set switch_w [lindex [vco::size [vco::cell_box vco_injection]] 0]
 set out_x [expr {max([vco::even [expr {max($pair_w, $diode_w, $cross_w) / 2}]] + $pitch3, \
     [vco::even [expr {$pitch3 / 2 + $switch_w}]] + 2 * $pitch3)}]
-set tail_x [expr {$out_x + $pitch3}]
+set margin_x [expr {$out_x + $pitch3}]
 
+# The tail ring leaves half a micron more above the mirror, whose output
+# bus runs along the ring's top side, to keep the tail node off VSS.
+set tail_headroom [guapo::grid_units 0.5]
 set ring_tail_w [expr {$tail_w + 2 * $clearance}]
-set ring_tail_h [expr {$tail_h + 2 * $clearance}]
-set ring_pair_w [expr {max($pair_w, 2 * $tail_x + $wire) + 2 * $clearance}]
+set ring_tail_h [expr {$tail_h + 2 * $clearance + $tail_headroom}]
+set ring_pair_w [expr {max($pair_w, 2 * $margin_x + $wire) + 2 * $clearance}]
 set ring_pair_h [expr {max($pair_h, $band_height) + 2 * $clearance}]
-set ring_load_w [expr {max($diode_w, $cross_w, 2 * $tail_x + $wire) + 2 * $clearance}]
+set ring_load_w [expr {max($diode_w, $cross_w, 2 * $margin_x + $wire) + 2 * $clearance}]
 set ring_load_h [expr {$diode_h + $cross_h + $block_gap + 2 * $clearance}]
-ring $kit vco_ring_tail substrate [guapo::microns $ring_tail_w] [guapo::microns $ring_tail_h]
-ring $kit vco_ring_pair substrate [guapo::microns $ring_pair_w] [guapo::microns $ring_pair_h]
-ring $kit vco_ring_load nwell [guapo::microns $ring_load_w] [guapo::microns $ring_load_h]
+ring $kit vco_ring_tail substrate [guapo::microns $ring_tail_w] [guapo::microns $ring_tail_h] -cut_pitch $sparse_cut_pitch
+ring $kit vco_ring_pair substrate [guapo::microns $ring_pair_w] [guapo::microns $ring_pair_h] -cut_pitch $sparse_cut_pitch
+ring $kit vco_ring_load nwell [guapo::microns $ring_load_w] [guapo::microns $ring_load_h] -cut_pitch $sparse_cut_pitch
 set column_half [expr {max($ring_pair_w, $ring_load_w) / 2}]
 
 # DELAY CELL
@@ -271,7 +280,7 @@ proc vco::ring_via {parent ring side x y} {
 }
 
 proc vco::delay_cell {name tail} {
-    global ring_tap clearance block_gap wire pitch3 pitch4 out_x tail_x tracks
+    global ring_tap clearance block_gap wire pitch3 pitch4 out_x tracks
     global tail_box pair_box diode_box cross_box
     global ring_tail_w ring_tail_h ring_pair_w ring_pair_h ring_load_w ring_load_h
     global column_half track_pitch trunk_width
@@ -380,20 +389,19 @@ proc vco::delay_cell {name tail} {
     }
 
     # TAIL NODE
-    # The pair's source bus above the row reaches left and the one below
-    # reaches right, to trunks down to the mirror's output bus.
+    # One trunk, left of the lower input gate's stack, falls from the
+    # pair's source bus below its row to the mirror's output bus, which
+    # lies alone on the mirror's top side. The pair's source strips join
+    # its two source buses.
     set pair_s [pin $name vco_pair S]
     lassign $pair_s sx0 sy0 sx1 sy1
     set pair_row_y [expr {([lindex [middle [pin $name vco_pair GA]] 1] + [lindex [middle [pin $name vco_pair GB]] 1]) / 2}]
     set below_s [list $sx0 [expr {2 * $pair_row_y - $sy1}] $sx1 [expr {2 * $pair_row_y - $sy0}]]
     set mirror_out [pin $name $tail OUT]
-    foreach bus [list $pair_s $below_s] x [list [expr {-$tail_x}] $tail_x] side {top bottom} {
-        extend_bus $bus $x
-        set y_top [via2_on_bus $bus $x $side]
-        extend_bus $mirror_out $x
-        set y_bottom [via2_on_bus $mirror_out $x bottom]
-        wire metal3 $x $y_bottom $x $y_top $trunk_width
-    }
+    set x [expr {-2 * $pitch3}]
+    set y_top [via2_on_bus $below_s $x bottom]
+    set y_bottom [via2_on_bus $mirror_out $x bottom]
+    wire metal3 $x $y_bottom $x $y_top $trunk_width
 
     # BIAS
     lassign [middle [pin $name $tail REF]] rx ry

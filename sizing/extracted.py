@@ -30,7 +30,7 @@ class ExtractedError(characterize.CharacterizationError):
 
 
 def extracted_path(kit):
-    return ROOT / "build" / "signoff" / f"vco_{kit}" / "netlists" / "vco.spice"
+    return ROOT / "build" / "extracted" / kit / "vco.spice"
 
 
 def shown(path):

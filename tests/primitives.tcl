@@ -46,6 +46,7 @@ expect_error width_off_grid {*not on the*grid*} {pair $kit [fresh_name] 1.0012 $
 expect_error unknown_option {*unknown option*} {pair $kit [fresh_name] 1.0 $l_min 2 -flavour sweet}
 expect_error unknown_type {*nmos or pmos*} {pair $kit [fresh_name] 1.0 $l_min 2 -type cmos}
 expect_error unknown_common {*S or D*} {pair $kit [fresh_name] 1.0 $l_min 2 -common G}
+expect_error unknown_metal1 {*full or end*} {pair $kit [fresh_name] 1.0 $l_min 2 -metal1 half}
 
 # MIRROR ARGUMENTS
 expect_error nokit_mirror {*unknown kit 'nokit'*} {mirror nokit [fresh_name] 1.0 0.5 1}
@@ -61,6 +62,8 @@ expect_error mirror_ratio_zero {*at least 1*} {mirror $kit [fresh_name] 1.0 0.5 
 expect_error mirror_no_fingers {*at least 1*} {mirror $kit [fresh_name] 1.0 0.5 0}
 expect_error mirror_unknown_type {*nmos or pmos*} {mirror $kit [fresh_name] 1.0 0.5 1 -type tgate}
 expect_error mirror_unknown_option {*unknown option*} {mirror $kit [fresh_name] 1.0 0.5 1 -dummies 0}
+expect_error mirror_unknown_out_side {*gate or opposite*} {mirror $kit [fresh_name] 1.0 0.5 1 -out_side below}
+expect_error mirror_out_side_empty {*gate or opposite*} {mirror $kit [fresh_name] 1.0 0.5 1 -out_side {}}
 
 # SWITCH ARGUMENTS
 expect_error nokit_switch {*unknown kit 'nokit'*} {switch_device nokit [fresh_name] 1.0 0.5 1}
@@ -154,6 +157,41 @@ foreach {fingers ratio type} {1 2 nmos 1 8 pmos 2 4 nmos 2 3 pmos 3 2 nmos} {
     expect_equal ${case}_extracted_count [llength $written] [llength [extracted_lines $name]]
 }
 
+# OUTPUT APART AND METAL1 AT THE STRIP ENDS
+# Every extracted terminal lies on a pin's net. A strip whose local
+# interconnect missed its bus would leave a net of its own.
+proc extracted_nets {lines} {
+    return [lsort -unique [concat {*}[lmap line $lines {lrange $line 1 4}]]]
+}
+
+foreach {fingers ratio type} {1 2 nmos 1 32 nmos 2 4 pmos} {
+    set name [fresh_name]
+    set case mirror_opposite_f${fingers}_r${ratio}_$type
+    mirror $kit $name 1.0 0.5 $fingers -ratio $ratio -type $type -out_side opposite
+    set written [device_lines [file join $work $name.spice]]
+    expect_equal ${case}_reference $fingers [llength [lsearch -all -regexp $written {^XR[0-9]+ REF REF S B }]]
+    expect_equal ${case}_output [expr {$fingers * $ratio}] [llength [lsearch -all -regexp $written {^XO[0-9]+ OUT REF S B }]]
+    set extracted [extracted_lines $name]
+    expect_equal ${case}_extracted_count [llength $written] [llength $extracted]
+    expect_equal ${case}_extracted_nets {B OUT REF S} [extracted_nets $extracted]
+    lassign [guapo::pin_box $name OUT] - out_y0 - -
+    lassign [guapo::pin_box $name S] - s_y0 - s_y1
+    lassign [guapo::pin_box $name REF] - - - ref_y1
+    expect_equal ${case}_out_above_row 1 [expr {$out_y0 > [guapo::grid_units 1.0]}]
+    expect_equal ${case}_source_below_row 1 [expr {$s_y1 < 0}]
+    expect_equal ${case}_bar_below_source 1 [expr {$ref_y1 < $s_y0}]
+}
+
+foreach {fingers dummies} {4 1 6 0} {
+    set name [fresh_name]
+    set case pair_metal1_end_f${fingers}_dummies$dummies
+    pair $kit $name 1.0 $l_min $fingers -dummies $dummies -metal1 end
+    set written [device_lines [file join $work $name.spice]]
+    set extracted [extracted_lines $name]
+    expect_equal ${case}_extracted_count [llength $written] [llength $extracted]
+    expect_equal ${case}_extracted_nets {B DA DB GA GB S} [extracted_nets $extracted]
+}
+
 foreach {fingers type} {1 nmos 2 pmos 4 nmos 3 tgate} {
     set name [fresh_name]
     set case switch_f${fingers}_$type
@@ -196,6 +234,16 @@ foreach {finger fingers rows} {2.0 3 2 5.0 1 1 3.5 2 3} {
     expect_equal ${case}_fills_its_box [lmap value [decap_box $kit $finger $finger $fingers $rows] {guapo::grid_units $value}] \
         [list [expr {[lindex $box 2] - [lindex $box 0]}] [expr {[lindex $box 3] - [lindex $box 1]}]]
 }
+
+# A filler with single cuts holds the same devices and passes Magic's rules.
+set name [fresh_name]
+set drawn [decap $kit $name {*}[decap_box $kit 5.0 5.0 4 2] -w 5.0 -l 5.0 -cut_pitch 5.0]
+expect_equal decap_sparse_extracted_count [expr {[dict get $drawn fingers] * [dict get $drawn count]}] [llength [extracted_lines $name]]
+magic::load $name -silent
+magic::select top cell
+magic::drc check
+magic::drc catchup
+expect_equal decap_sparse_drc 0 [magic::drc list count total]
 
 # TIE BAR
 # Shapes are read back from the saved cell, in grid units, so the decision
@@ -353,18 +401,70 @@ if {[guapo::fact deep_nwell]} {
     expect_error deep_ring_refused {*has no deep n-well*} {ring $kit [fresh_name] deep 4.0 4.0}
 }
 
+# SPARSE CUTS
+# The least -cut_pitch is twice the pitch of a full contact row.
+set least [expr {[guapo::rule cont_size] + [guapo::rule cont_space]}]
+if {[guapo::has_layer local]} {
+    set least [expr {max($least, [guapo::rule cont_size] + [guapo::rule local_via_space])}]
+}
+set least_pitch [guapo::microns [expr {2 * $least}]]
+set below_pitch [guapo::microns [expr {2 * $least - 1}]]
+expect_success ring_cut_pitch_at_least {ring $kit [fresh_name] substrate 4.0 3.0 -cut_pitch $least_pitch}
+expect_error ring_cut_pitch_below_least {*below twice the cut pitch*} {ring $kit [fresh_name] substrate 4.0 3.0 -cut_pitch $below_pitch}
+expect_error ring_cut_pitch_negative {*below twice the cut pitch*} {ring $kit [fresh_name] substrate 4.0 3.0 -cut_pitch -5.0}
+expect_error ring_cut_pitch_not_a_number {*must be a number*} {ring $kit [fresh_name] substrate 4.0 3.0 -cut_pitch wide}
+expect_error ring_cut_pitch_off_grid {*not on the*grid*} {ring $kit [fresh_name] substrate 4.0 3.0 -cut_pitch 5.0012}
+expect_success decap_cut_pitch_at_least {decap $kit [fresh_name] $smallest_w $smallest_h -w 2.0 -l 2.0 -cut_pitch $least_pitch}
+expect_error decap_cut_pitch_below_least {*below twice the cut pitch*} {decap $kit [fresh_name] $smallest_w $smallest_h -w 2.0 -l 2.0 -cut_pitch $below_pitch}
+expect_error decap_cut_pitch_not_a_number {*must be a number*} {decap $kit [fresh_name] $smallest_w $smallest_h -w 2.0 -l 2.0 -cut_pitch wide}
+
+# Cuts along a row of side CONT from 0 to END: their starts along the row.
+proc cut_starts {end pitch cont smallest {vertical 0}} {
+    set row [expr {$vertical ? [list 0 0 $cont $end] : [list 0 0 $end $cont]}]
+    set index [expr {$vertical ? 1 : 0}]
+    return [lmap cut [guapo::spread_cuts $row $pitch $cont $smallest] {lindex $cut $index}]
+}
+
+# Largest gap between the starts of neighbouring cuts.
+proc widest_gap {starts} {
+    set widest 0
+    foreach a [lrange $starts 0 end-1] b [lrange $starts 1 end] {
+        set widest [expr {max($widest, $b - $a)}]
+    }
+    return $widest
+}
+
+set cont [guapo::rule cont_size]
+set pitch [expr {4 * $least}]
+expect_equal spread_full_row [list [list 0 0 100 $cont]] [guapo::spread_cuts [list 0 0 100 $cont] 0 $cont $least]
+set starts [cut_starts [expr {3 * $pitch + $cont}] $pitch $cont $least]
+expect_equal spread_span_of_three_pitches [list 0 $pitch [expr {2 * $pitch}] [expr {3 * $pitch}]] $starts
+set starts [cut_starts [expr {3 * $pitch + $cont + 1}] $pitch $cont $least]
+expect_equal spread_one_step_past_three_pitches 5 [llength $starts]
+record spread_ends_at_the_row_end [expr {[lindex $starts end] == 3 * $pitch + 1}] "(last cut at [lindex $starts end])"
+record spread_gaps_within_pitch [expr {[widest_gap $starts] <= $pitch}] "(widest gap [widest_gap $starts])"
+set starts [cut_starts [expr {3 * $pitch + $cont + 1}] $pitch $cont $least 1]
+expect_equal spread_vertical_row 5 [llength $starts]
+expect_equal spread_at_least [list 0 $least] [cut_starts [expr {$least + $cont}] $pitch $cont $least]
+expect_equal spread_below_least [list [expr {($least - 1) / 2}]] [cut_starts [expr {$least - 1 + $cont}] $pitch $cont $least]
+
 # RING DRC
 # Magic's rules at the smallest boxes of each kind, on a narrow box and on
-# a box whose corner cuts once came too close.
+# a box whose corner cuts once came too close, with full rows and with
+# single cuts.
 set lowest [guapo::microns $space]
-set cases [list ring_drc_lowest substrate $lowest $lowest ring_drc_lowest_nwell nwell $lowest $lowest \
-    ring_drc_narrow substrate 2.0 $lowest ring_drc_corners nwell 6.245 4.4]
+set cases [list ring_drc_lowest substrate $lowest $lowest {} ring_drc_lowest_nwell nwell $lowest $lowest {} \
+    ring_drc_narrow substrate 2.0 $lowest {} ring_drc_corners nwell 6.245 4.4 {} \
+    ring_drc_sparse_lowest substrate $lowest $lowest [list -cut_pitch $least_pitch] \
+    ring_drc_sparse_corners nwell 6.245 4.4 [list -cut_pitch $least_pitch] \
+    ring_drc_sparse_wide substrate 20.0 6.0 {-cut_pitch 5.0}]
 if {[guapo::fact deep_nwell]} {
-    lappend cases ring_drc_lowest_deep deep [guapo::microns $deep] [guapo::microns $deep]
+    lappend cases ring_drc_lowest_deep deep [guapo::microns $deep] [guapo::microns $deep] {}
+    lappend cases ring_drc_sparse_deep deep [guapo::microns $deep] [guapo::microns $deep] {-cut_pitch 5.0}
 }
-foreach {case kind w h} $cases {
+foreach {case kind w h options} $cases {
     set name [fresh_name]
-    if {[catch {ring $kit $name $kind $w $h} message]} {
+    if {[catch {ring $kit $name $kind $w $h {*}$options} message]} {
         record $case 0 "($message)"
         continue
     }

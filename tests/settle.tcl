@@ -8,52 +8,7 @@ file delete -force $work
 file mkdir $work
 harness_open [file join $work results.txt] settle
 
-# RUNNING NGSPICE
-# The case decks source the fragment through $ROOT, which ngspice reads
-# from the environment.
-set env(ROOT) $root
-
-# One case deck in its own folder; returns the exit status (0, the
-# status of a failed run, or none when ngspice did not exit by itself) and
-# the output.
-proc spice_case {name} {
-    global cases work
-    set folder [file join $work $name]
-    file mkdir $folder
-    file copy -force [file join $cases $name.spice] [file join $folder deck.spice]
-    return [run_bare_deck $folder $name]
-}
-
-proc run_case {name} {
-    lassign [spice_case $name] status output
-    set errors [regexp -all -nocase -line {^\s*error} $output]
-    record ${name}_runs [expr {$status eq "0" && $errors == 0}] "(exit status $status, error lines: $errors)"
-    return [parse_figures $output]
-}
-
-# A case with a missing input must end ngspice with an error that names
-# the input, and print no figure.
-proc expect_refused {name message} {
-    lassign [spice_case $name] status output
-    record ${name}_exit_status [expr {$status eq "1"}] "(exit status $status)"
-    record ${name}_names_input [string match "*error: $message*" $output] "(no error line '$message')"
-    record ${name}_prints_no_figure [expr {[parse_figures $output] eq {}}] "(printed [parse_figures $output])"
-}
-
-# READING VALUES
-# A name printed twice, or a value that is not a plain finite number,
-# reads as no value, so the expectation on it fails.
-proc value {figures name} {
-    return [single_value $figures $name]
-}
-
-proc expect_value {figures name expected tolerance} {
-    expect_near $name $expected [value $figures $name] $tolerance
-}
-
-proc expect_relative {figures name expected fraction} {
-    expect_near $name $expected [value $figures $name] [expr {abs($expected) * $fraction}]
-}
+source [file join $root tests case_files.tcl]
 
 # CASES
 set frequency 403.5e6
@@ -132,10 +87,23 @@ record before_end_in_bound [expr {[string is double -strict [value $figures befo
 expect_value $figures after_ok 1 0
 expect_relative $figures after_hz 410e6 1e-4
 
+# noise-level steps must not divide by zero
+set figures [run_case noise]
+expect_value $figures noise_ok 1 0
+expect_relative $figures noise_hz $frequency 1e-4
+
 # MISSING INPUTS
 expect_refused no_start "settle_start is not set"
 expect_refused bad_start "settle_start is not a time: soon"
 expect_refused no_node "settle cannot read the output difference"
+
+# MAXIMUM STEP
+foreach {name expected} {step_unset 12e-12 step_coarse 12e-12 step_fine 6e-12} {
+    set figures [run_case $name]
+    expect_relative $figures ${name}_step $expected 1e-9
+}
+expect_refused step_two "step_fine is neither 0 nor 1: 2"
+expect_refused step_garbled "step_fine is neither 0 nor 1: half"
 
 # GARBLED AND MISSING VALUES
 set garbled [parse_figures "a = 4.0350x08\nb = nan\nc = 1.0\nc = 1.0\nd = -inf\ne = \nf = 2.5e-3"]

@@ -47,7 +47,7 @@ let settle_b = settle_d[1, settle_n]
 let settle_ta = time[0, settle_n - 1]
 let settle_tb = time[1, settle_n]
 let settle_rise = (settle_a lt 0) and (settle_b ge 0) and (settle_ta ge settle_t0) and (settle_tb le settle_t1)
-let settle_tc = settle_ta - (settle_tb - settle_ta) * settle_a / (abs(settle_b - settle_a) + 1 - settle_rise)
+let settle_tc = settle_ta - (settle_tb - settle_ta) * settle_a / ((1 - settle_rise) + settle_rise * (settle_b - settle_a))
 let settle_index = vector(settle_n)
 
 * running count of crossings, from the running mean

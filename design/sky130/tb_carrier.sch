@@ -124,6 +124,9 @@ let carrier_period = 1 / 403.5e6
 let carrier_stop = carrier_start + (carrier_cycles * carrier_windows + 2) * carrier_period
 let carrier_check = 0
 
+* STEP
+source $ROOT/design/common/step.spice
+
 * SEARCH
 * A run pauses at the end of its first window pair and goes on 5 periods at a time
 * until the pair test passes, so a settled ring is not simulated further.
@@ -137,7 +140,7 @@ while secant_done eq 0
   save v(ip) v(in) v(qp) v(qn) v(vdd) i(vdd)
   let carrier_check = carrier_start + (2 * carrier_cycles + 2) * carrier_period
   stop when time > $&carrier_check
-  tran 12p $&carrier_stop 0 12p
+  tran $&bench_step $&carrier_stop 0 $&bench_step
   source $ROOT/design/common/settle.spice
   while (settle_ok eq 0) and (carrier_check lt carrier_stop)
     delete all

@@ -262,6 +262,35 @@ proc guapo::contact_stack {contact x0 y0 x1 y1} {
     }
 }
 
+# Cuts of a contact row: the row itself, or with a PITCH in grid units
+# single cuts of side CONT at most PITCH apart, the first and last at the
+# row's ends. A row too short for two cuts at the cut pitch SMALLEST gets
+# one at its centre.
+proc guapo::spread_cuts {row pitch cont smallest} {
+    if {$pitch == 0} {
+        return [list $row]
+    }
+    lassign $row x0 y0 x1 y1
+    set horizontal [expr {$x1 - $x0 > $y1 - $y0}]
+    set start [expr {$horizontal ? $x0 : $y0}]
+    set span [expr {($horizontal ? $x1 : $y1) - $start - $cont}]
+    set gaps [expr {int(ceil(double($span) / $pitch))}]
+    if {$span < $smallest} {
+        set start [expr {$start + $span / 2}]
+        set gaps 0
+    }
+    set cuts {}
+    for {set k 0} {$k <= $gaps} {incr k} {
+        set at [expr {$gaps ? $start + ($k * $span) / $gaps : $start}]
+        if {$horizontal} {
+            lappend cuts [list $at $y0 [expr {$at + $cont}] $y1]
+        } else {
+            lappend cuts [list $x0 $at $x1 [expr {$at + $cont}]]
+        }
+    }
+    return $cuts
+}
+
 # Poly contact pad with its stack up to metal1; returns the metal1 pad.
 proc guapo::poly_contact {x0 y0} {
     set size [rule cont_size]

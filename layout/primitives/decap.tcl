@@ -178,23 +178,38 @@ proc decap_box {kit w l fingers count} {
     return [list [guapo::microns [dict get $plan box_width]] [guapo::microns [dict get $plan box_height]]]
 }
 
-# Horizontal contact row with its stack up to metal1; the caller draws the
-# metal1.
-proc decap_contact_row {contact x0 y0 x1 y1} {
-    guapo::paint $contact $x0 $y0 $x1 $y1
+# Contact row or column with its stack up to metal1; the caller draws the
+# metal1. The local interconnect runs along the whole row, and with a PITCH
+# in grid units the cuts are single ones at most PITCH apart.
+proc decap_contact_row {contact pitch x0 y0 x1 y1} {
+    set cont [guapo::rule cont_size]
+    set smallest [expr {$cont + [guapo::rule cont_space]}]
     if {[guapo::has_layer local]} {
+        set smallest [expr {max($smallest, $cont + [guapo::rule local_via_space])}]
         set extend [guapo::rule local_encl_cont_end]
-        guapo::paint local [expr {$x0 - $extend}] $y0 [expr {$x1 + $extend}] $y1
-        guapo::paint local_via $x0 $y0 $x1 $y1
+        if {$x1 - $x0 > $y1 - $y0} {
+            guapo::paint local [expr {$x0 - $extend}] $y0 [expr {$x1 + $extend}] $y1
+        } else {
+            guapo::paint local $x0 [expr {$y0 - $extend}] $x1 [expr {$y1 + $extend}]
+        }
+    }
+    foreach cut [guapo::spread_cuts [list $x0 $y0 $x1 $y1] $pitch $cont $smallest] {
+        guapo::paint $contact {*}$cut
+        if {[guapo::has_layer local]} {
+            guapo::paint local_via {*}$cut
+        }
     }
 }
 
 # MOS gate-oxide filler in the box (0, 0) to (W, H) between a VSS rail at
 # the bottom and a VDD rail at the top. Fillers abut side by side; a filler
 # stacked on another is flipped in y so that the rails of one net meet.
+# With -cut_pitch the tap rows, the source and drain columns and the gate
+# contact rows hold single cuts at most that far apart (um) in place of
+# full rows.
 proc decap {kit name w h args} {
     guapo::use_kit $kit
-    set option [guapo::options {w 5 l 5} $args]
+    set option [guapo::options {w 5 l 5 cut_pitch 0} $args]
 
     # CHECKS
     guapo::check_number "box width W" $w
@@ -202,6 +217,16 @@ proc decap {kit name w h args} {
     set cell_width [guapo::grid_units $w]
     set cell_height [guapo::grid_units $h]
     lassign [decap_finger [dict get $option w] [dict get $option l]] width length
+    set cut_pitch [dict get $option cut_pitch]
+    guapo::check_number "-cut_pitch" $cut_pitch
+    set cut_units [guapo::grid_units $cut_pitch]
+    set least [expr {[guapo::rule cont_size] + [guapo::rule cont_space]}]
+    if {[guapo::has_layer local]} {
+        set least [expr {max($least, [guapo::rule cont_size] + [guapo::rule local_via_space])}]
+    }
+    if {$cut_units < 0 || ($cut_units > 0 && $cut_units < 2 * $least)} {
+        error "-cut_pitch $cut_pitch um is below twice the cut pitch of [guapo::microns $least] um"
+    }
     set smallest [decap_plan $width $length 1 1]
     if {$cell_width < [dict get $smallest box_width] || $cell_height < [dict get $smallest box_height]} {
         error "decap box $w x $h um is smaller than the smallest box of [guapo::microns [dict get $smallest box_width]] x [guapo::microns [dict get $smallest box_height]] um for one finger of W [guapo::microns $width] um and L [guapo::microns $length] um"
@@ -236,7 +261,7 @@ proc decap {kit name w h args} {
 
         # tap strip
         guapo::paint ptap $tap_x0 $base $tap_x1 [expr {$base + $tap_height}]
-        decap_contact_row ptap_contact [expr {$tap_x0 + $tap_inset}] [expr {$base + $tap_cont_y0}] \
+        decap_contact_row ptap_contact $cut_units [expr {$tap_x0 + $tap_inset}] [expr {$base + $tap_cont_y0}] \
             [expr {$tap_m1_x1 - $tap_inset}] [expr {$base + $tap_cont_y1}]
         if {$row == 0} {
             set rail [list 0 0 $cell_width [expr {$base + $vss_y1}]]
@@ -252,14 +277,14 @@ proc decap {kit name w h args} {
             guapo::paint poly $x0 [expr {$base + $diff_y0 - $endcap}] [expr {$x0 + $length}] [expr {$base + $bar_y1}]
         }
         foreach x0 $columns {
-            guapo::contact_stack ndiff_contact $x0 [expr {$base + $cont_y0}] [expr {$x0 + $cont}] [expr {$base + $cont_y1}]
+            decap_contact_row ndiff_contact $cut_units $x0 [expr {$base + $cont_y0}] [expr {$x0 + $cont}] [expr {$base + $cont_y1}]
             set m1_x0 [expr {$x0 - $m1_offset}]
             guapo::paint metal1 $m1_x0 [expr {$base + $vss_y0}] [expr {$m1_x0 + $m1_column}] [expr {$base + $column_y1}]
         }
 
         # gate bar
         guapo::paint poly $bar_x0 [expr {$base + $pcont_y0 - $poly_encl}] $bar_x1 [expr {$base + $bar_y1}]
-        decap_contact_row poly_contact $pcont_x0 [expr {$base + $pcont_y0}] $pcont_x1 [expr {$base + $pcont_y1}]
+        decap_contact_row poly_contact $cut_units $pcont_x0 [expr {$base + $pcont_y0}] $pcont_x1 [expr {$base + $pcont_y1}]
         guapo::paint metal1 $vdd_x0 [expr {$base + $vdd_y0}] $vdd_spine_x1 [expr {$base + $vdd_y1}]
     }
 

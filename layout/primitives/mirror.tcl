@@ -6,18 +6,24 @@ source [file join [file dirname [info script]] row.tcl]
 # (gate and drain on REF), and all gates share the bar above the row. An
 # odd reference count cannot share diffusion with the output on both
 # sides, because one of its outer strips is a drain, so the reference then
-# sits in an island of its own between two breaks.
+# sits in an island of its own between two breaks. With -out_side
+# opposite the gate bar and the S bus lie below the row and the OUT bus
+# alone above it, away from both.
 proc mirror {kit name w l fingers args} {
     guapo::use_kit $kit
-    set option [guapo::options {type nmos ratio 2} $args]
+    set option [guapo::options {type nmos ratio 2 out_side gate} $args]
     set type [dict get $option type]
     set ratio [dict get $option ratio]
+    set out_side [dict get $option out_side]
 
     # CHECKS
     lassign [guapo::check_device $w $l $fingers $type {nmos pmos}] width length
     guapo::check_integer RATIO $ratio
     if {$ratio < 1} {
         error "RATIO must be at least 1, got $ratio"
+    }
+    if {$out_side ni {gate opposite}} {
+        error "out_side must be gate or opposite, got '$out_side'"
     }
     set outputs [expr {$ratio * $fingers}]
     if {$outputs % 2} {
@@ -30,10 +36,17 @@ proc mirror {kit name w l fingers args} {
 
     # DRAWING
     guapo::new_cell $name {REF OUT S B}
-    set row [guapo::device_row $type $width $length $gates $strips {S OUT} REF]
-    guapo::pin REF metal1 {*}[dict get $row bar]
-    foreach net {S OUT} {
-        guapo::pin $net metal2 {*}[dict get $row buses $net]
+    if {$out_side eq "gate"} {
+        set row [guapo::device_row $type $width $length $gates $strips {S OUT} REF]
+        guapo::pin REF metal1 {*}[dict get $row bar]
+        foreach net {S OUT} {
+            guapo::pin $net metal2 {*}[dict get $row buses $net]
+        }
+    } else {
+        set row [guapo::device_row $type $width $length $gates $strips {OUT} REF -below_buses {S} -below_gates {O R} -metal1 end]
+        guapo::pin REF metal1 {*}[dict get $row below_bar]
+        guapo::pin S metal2 {*}[dict get $row below_buses S]
+        guapo::pin OUT metal2 {*}[dict get $row buses OUT]
     }
     set taps [guapo::row_taps $type $width [dict get $row row_end] $length [dict get $row dummies] [dict get $row floor]]
     guapo::pin B metal1 {*}[lindex $taps 0]

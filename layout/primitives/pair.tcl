@@ -7,10 +7,11 @@ source [file join [file dirname [info script]] row.tcl]
 # mirror image of the routing of B.
 proc pair {kit name w l fingers args} {
     guapo::use_kit $kit
-    set option [guapo::options {type nmos common S dummies 1} $args]
+    set option [guapo::options {type nmos common S dummies 1 metal1 full} $args]
     set type [dict get $option type]
     set common [dict get $option common]
     set dummies [dict get $option dummies]
+    set metal1 [dict get $option metal1]
 
     # CHECKS
     lassign [guapo::check_device $w $l $fingers $type {nmos pmos}] width length
@@ -95,7 +96,7 @@ proc pair {kit name w l fingers args} {
     guapo::new_cell $name $ports
     set nets [lmap kind $strips {set net($kind)}]
     set row [guapo::device_row $type $width $length $gates $nets [list $net(common) $net(A)] GA \
-        -below_buses [list $net(common) $net(B)] -below_gates B -strap centre -columns $columns]
+        -below_buses [list $net(common) $net(B)] -below_gates B -strap centre -columns $columns -metal1 $metal1]
     guapo::pin $net(common) metal2 {*}[dict get $row buses $net(common)]
     guapo::pin $net(A) metal2 {*}[dict get $row buses $net(A)]
     guapo::pin $net(B) metal2 {*}[dict get $row below_buses $net(B)]

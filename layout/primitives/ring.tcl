@@ -26,10 +26,12 @@ proc ring_metal {name} {
 # Closed tap ring around the box (0, 0) to (W, H), with its inner edge on
 # the box edge. KIND is substrate (p+ tap to VSS), nwell (n+ tap in an
 # n-well that covers the box, to VDD) or deep (a deep n-well under the box,
-# closed by an n-well ring with an n+ tap, to VDD).
+# closed by an n-well ring with an n+ tap, to VDD). With -cut_pitch each
+# side holds single cuts at most that far apart (um), the first and last at
+# the side's ends, in place of a full row.
 proc ring {kit name kind w h args} {
     guapo::use_kit $kit
-    guapo::options {} $args
+    set option [guapo::options {cut_pitch 0} $args]
 
     # CHECKS
     if {$kind ni {substrate nwell deep}} {
@@ -40,6 +42,8 @@ proc ring {kit name kind w h args} {
     }
     guapo::check_number W $w
     guapo::check_number H $h
+    set cut_pitch [dict get $option cut_pitch]
+    guapo::check_number "-cut_pitch" $cut_pitch
     set width [guapo::grid_units $w]
     set height [guapo::grid_units $h]
     lassign [ring_smallest $kind] smallest reason
@@ -82,6 +86,13 @@ proc ring {kit name kind w h args} {
         set gap [expr {($well_width - $tap) / 2}]
     }
 
+    # Twice the cut pitch keeps evenly spread cuts a cut pitch apart.
+    set pitch [guapo::grid_units $cut_pitch]
+    set smallest_pitch [expr {$cont + $cut_space}]
+    if {$pitch < 0 || ($pitch > 0 && $pitch < 2 * $smallest_pitch)} {
+        error "-cut_pitch $cut_pitch um is below twice the cut pitch of [guapo::microns $smallest_pitch] um"
+    }
+
     guapo::new_cell $name [list $net]
 
     # TAP RING
@@ -116,9 +127,11 @@ proc ring {kit name kind w h args} {
         lappend rows [list [expr {$x1 - $offset - $cont}] $side_y0 [expr {$x1 - $offset}] $side_y1]
     }
     foreach row $rows {
-        guapo::paint $contact {*}$row
-        if {[guapo::has_layer local]} {
-            guapo::paint local_via {*}$row
+        foreach cut [guapo::spread_cuts $row $pitch $cont $smallest_pitch] {
+            guapo::paint $contact {*}$cut
+            if {[guapo::has_layer local]} {
+                guapo::paint local_via {*}$cut
+            }
         }
     }
     set metal [list \

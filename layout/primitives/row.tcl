@@ -8,19 +8,24 @@ source [file join [file dirname [info script]] common.tcl]
 # row for the devices in -below_gates. Both bars span every real gate, so
 # they are alike. Strips of a net in BUSES reach that net's metal2 bus above
 # the row (the first bus is the nearest), strips of a net in -below_buses
-# the mirrored bus below it, and strips of GATE_NET rise to the metal1 bar.
+# the mirrored bus below it, and strips of GATE_NET rise to the metal1 bar
+# above the row, or fall to the one below it when every gate hangs there.
 # With -strap each a contact sits over every gate of the bar, under a
 # metal1 bar; with -strap centre one contact sits at the bar's centre.
 # -columns gives the contact columns of each strip (one each by default).
 # Returns a dict with the row's end, the dummies' x, the bus boxes, the
 # metal1 bars and the lowest edge of each layer drawn under the row.
 proc guapo::device_row {type width length gates strips buses gate_net args} {
-    set option [guapo::options {below_buses {} below_gates {} strap each columns {}} $args]
+    set option [guapo::options {below_buses {} below_gates {} strap each columns {} metal1 full} $args]
     set below_buses [dict get $option below_buses]
     set below_gates [dict get $option below_gates]
     set strap [dict get $option strap]
     if {$strap ni {each centre}} {
         error "strap must be each or centre, got '$strap'"
+    }
+    set metal1 [dict get $option metal1]
+    if {$metal1 ni {full end}} {
+        error "metal1 must be full or end, got '$metal1'"
     }
     set plan [guapo::row_plan $width $length $gates $strips [dict get $option columns]]
     dict with plan {}
@@ -96,8 +101,45 @@ proc guapo::device_row {type width length gates strips buses gate_net args} {
     if {[llength $real(above)] + [llength $real(below)] == 0} {
         error "row has no real gate: $gates"
     }
-    foreach {x0 x1} [dict get $plan cont_x] {
-        guapo::contact_stack $contact $x0 $diff_encl $x1 [expr {$width - $diff_encl}]
+
+    # CONTACTS
+    # With -metal1 end on a kit with local interconnect, the local
+    # interconnect carries each strip out of the row to its buses, where a
+    # local via sits under each via1, and metal1 is only a pad there. A
+    # strip of the gate net keeps a metal1 stub from the end of its contact
+    # column to the bar. Metal1 beside metal1 of the other net over the
+    # whole finger is most of a row's coupling.
+    set bar_side [expr {[llength $real(above)] ? "above" : "below"}]
+    set strip_ends {}
+    foreach net $strips {
+        set up [expr {$net in $buses || ($net eq $gate_net && $bar_side eq "above")}]
+        set down [expr {$net in $below_buses || ($net eq $gate_net && $bar_side eq "below")}]
+        if {$metal1 eq "full" || ![guapo::has_layer local]} {
+            lappend strip_ends {}
+        } else {
+            lappend strip_ends [concat [expr {$up ? "above" : ""}] [expr {$down ? "below" : ""}]]
+        }
+    }
+    set extend [expr {[guapo::has_layer local] ? [guapo::rule local_encl_cont_end] : 0}]
+    set strip_local_y0 [expr {$diff_encl - $extend}]
+    foreach net $strips {x0 x1} [dict get $plan cont_x] ends $strip_ends {
+        set y0 $diff_encl
+        set y1 [expr {$width - $diff_encl}]
+        if {[llength $ends] == 0} {
+            guapo::contact_stack $contact $x0 $y0 $x1 $y1
+            continue
+        }
+        guapo::paint $contact $x0 $y0 $x1 $y1
+        set local_y0 [expr {$y0 - $extend}]
+        set local_y1 [expr {$y1 + $extend}]
+        foreach end $ends {
+            set via_y0 [guapo::strip_via_y $net $end $buses $below_buses [array get bus_y] $y0 $y1]
+            guapo::paint local_via $x0 $via_y0 $x1 [expr {$via_y0 + $cont}]
+            set local_y0 [expr {min($local_y0, $via_y0 - $extend)}]
+            set local_y1 [expr {max($local_y1, $via_y0 + $cont + $extend)}]
+        }
+        guapo::paint local $x0 $local_y0 $x1 $local_y1
+        set strip_local_y0 [expr {min($strip_local_y0, $local_y0)}]
     }
     set all_real [lsort -integer [concat $real(above) $real(below)]]
     set bar_x0 [dict get $gate_x [lindex $all_real 0]]
@@ -160,13 +202,17 @@ proc guapo::device_row {type width length gates strips buses gate_net args} {
     foreach net [concat $buses $below_buses] {
         set span($net) {}
     }
-    foreach net $strips {x0 x1} [dict get $plan m1_x] {
+    foreach net $strips {x0 x1} [dict get $plan m1_x] ends $strip_ends {
         set y0 $strip_y0
         set y1 $strip_y1
         if {$net eq $gate_net} {
-            set y1 [lindex $m1_bar_y(above) 1]
-            lset m1_bar(above) 0 [expr {min([lindex $m1_bar(above) 0], $x0)}]
-            lset m1_bar(above) 2 [expr {max([lindex $m1_bar(above) 2], $x1)}]
+            if {$bar_side eq "above"} {
+                set y1 [lindex $m1_bar_y(above) 1]
+            } else {
+                set y0 [lindex $m1_bar_y(below) 0]
+            }
+            lset m1_bar($bar_side) 0 [expr {min([lindex $m1_bar($bar_side) 0], $x0)}]
+            lset m1_bar($bar_side) 2 [expr {max([lindex $m1_bar($bar_side) 2], $x1)}]
         }
         set index [lsearch -exact $buses $net]
         if {$index >= 0} {
@@ -182,7 +228,23 @@ proc guapo::device_row {type width length gates strips buses gate_net args} {
             set y0 [expr {$b0 - $via_end}]
             lappend span($net) $x0 $x1
         }
-        guapo::paint metal1 $x0 $y0 $x1 $y1
+        if {[llength $ends] == 0} {
+            guapo::paint metal1 $x0 $y0 $x1 $y1
+        }
+
+        # metal1 pads over the local vias, grown to the least area
+        set m1_length [expr {int(ceil(double([guapo::area_units [guapo::fact m1_area_min]]) / ($x1 - $x0)))}]
+        foreach end $ends {
+            set via_y0 [guapo::strip_via_y $net $end $buses $below_buses [array get bus_y] \
+                $diff_encl [expr {$width - $diff_encl}]]
+            if {$end eq "above"} {
+                set pad_y0 [expr {min($via_y0 - $m1_end, $y1 - $m1_length)}]
+                guapo::paint metal1 $x0 $pad_y0 $x1 $y1
+            } else {
+                set pad_y1 [expr {max($via_y0 + $cont + $m1_end, $y0 + $m1_length)}]
+                guapo::paint metal1 $x0 $y0 $x1 $pad_y1
+            }
+        }
         set floor_metal1 [expr {$floor_metal1 eq "" ? $y0 : min($floor_metal1, $y0)}]
     }
     foreach side {above below} {
@@ -191,8 +253,7 @@ proc guapo::device_row {type width length gates strips buses gate_net args} {
         }
     }
     if {[guapo::has_layer local]} {
-        set strip_local [expr {$diff_encl - [guapo::rule local_encl_cont_end]}]
-        set floor_local [expr {$floor_local eq "" ? $strip_local : min($floor_local, $strip_local)}]
+        set floor_local [expr {$floor_local eq "" ? $strip_local_y0 : min($floor_local, $strip_local_y0)}]
     }
 
     # BUSES
@@ -228,6 +289,23 @@ proc guapo::device_row {type width length gates strips buses gate_net args} {
     }
     return [dict create row_end $row_end buses $bus_boxes(above) below_buses $bus_boxes(below) \
         bar $m1_bar(above) below_bar $m1_bar(below) dummies $dummies floor $floor]
+}
+
+# Lower edge of the local via at the END (above or below) of a strip on
+# NET whose contact column runs from Y0 to Y1: under the net's bus on that
+# side, or at the column's end for the gate bar. BUS_Y holds the bus slots
+# of each side. The via sits at the bus edge nearer the row, because
+# centred its local interconnect would come closer to the gate bar's than
+# the local spacing.
+proc guapo::strip_via_y {net end buses below_buses bus_y y0 y1} {
+    set cont [guapo::rule cont_size]
+    set nets [expr {$end eq "above" ? $buses : $below_buses}]
+    set index [lsearch -exact $nets $net]
+    if {$index < 0} {
+        return [expr {$end eq "above" ? $y1 - $cont : $y0}]
+    }
+    lassign [lindex [dict get $bus_y $end] $index] b0 b1
+    return [expr {$end eq "above" ? $b0 : $b1 - $cont}]
 }
 
 # X placement of a row, in grid units, without drawing: the row's end, each

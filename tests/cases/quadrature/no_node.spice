@@ -1,0 +1,17 @@
+* clean ring, Q read through a node that does not exist
+.param f=403.5meg
+Vp ip 0 sin(0.9 0.075 {f})
+Vn in 0 sin(0.9 -0.075 {f})
+Vqp qp 0 sin(0.9 0.075 {f} 0.62n)
+Vqn qn 0 sin(0.9 -0.075 {f} 0.62n)
+.control
+set numdgt=10
+tran 10p 100n 0 12.39p
+set quadrature_start = 10n
+set quadrature_stop = 90n
+set quadrature_q_plus = "v(qp)"
+set quadrature_q_minus = "v(absent)"
+source $ROOT/design/common/quadrature.spice
+print quadrature_err_deg
+.endc
+.end

@@ -1,0 +1,14 @@
+* sweep with a garbled step count
+V1 a 0 1
+R1 a 0 1
+.control
+op
+set tuning_low = 0.7764e-6
+set tuning_nominal = 0.9404e-6
+set tuning_high = 1.204e-6
+set tuning_count = eight
+source $ROOT/design/common/tuning.spice
+echo bias = $&tuning_bias
+
+.endc
+.end

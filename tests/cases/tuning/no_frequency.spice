@@ -1,0 +1,14 @@
+* second call with no frequency of the step
+V1 a 0 1
+R1 a 0 1
+.control
+op
+set tuning_low = 0.7764e-6
+set tuning_nominal = 0.9404e-6
+set tuning_high = 1.204e-6
+set tuning_count = 8
+source $ROOT/design/common/tuning.spice
+source $ROOT/design/common/tuning.spice
+echo second = $&tuning_bias
+.endc
+.end

@@ -2,22 +2,23 @@
 
 GUAPO is a library of Magic Tcl layout primitives for matched analog devices: a common-centroid pair, a current mirror with end dummies, a multi-finger switch, guard rings and a MOS decap filler. Each primitive draws its cell on the kit grid and writes its own SPICE netlist. All five exist and are checked alone over a sweep of sizes on both kits (doc/primitives.rst). The SG13G2 sweep is signed off. On SKY130 the NMOS switches miss their on-resistance row at ss 45 C, which signoff/pending lists.
 
-The library is proven on a two-cell quadrature ring VCO (Maneatis delay cells, tuned by tail bias current, with an injection-current port) for the 401-406 MHz MedRadio band. The same VCO is built on two kits, SKY130 at 1.8 V and SG13G2 at 1.2 V, each with its own schematics, sizes, benches and a layout drawn only from the primitives. The VCO is signed off after Magic RC extraction. Its schematics, sizes, proof bench and layout (doc/vco_layout.rst) exist on both kits, with the carrier bench as the first bench of its sign-off. The other benches and its views do not exist yet. Everything not built yet is listed in signoff/pending.
+The library is proven on a two-cell quadrature ring VCO (Maneatis delay cells, tuned by tail bias current, with an injection-current port) for the 401-406 MHz MedRadio band. The same VCO is built on two kits, SKY130 at 1.8 V and SG13G2 at 1.2 V, each with its own schematics, sizes, benches and a layout drawn only from the primitives. The VCO is signed off after Magic RC extraction with its startup, tuning, carrier, quadrature and lock benches (doc/vco_benches.rst) and five faults. Several rows are not met yet, among them the centre frequency, the SKY130 power, the quadrature under mismatch and the injection lock, and the noise bench and the views do not exist yet. Everything not met or not built is listed in signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds the tables, layouts, netlists and benches from source, then runs `signoff run` on every configuration |
-| `make test` | runs the project's own tests, then the same sign-off |
+| `make test` | runs the project's own tests and the same sign-off side by side |
 | `.ci/run` | what CI runs: installs what it uses, runs `make test` and prints signoff/pending |
 | `make layout` | draws the primitive sweep and the VCO of both kits and writes their cells, netlists and bench decks under build/layout and build/benches |
 | `make ring-check` | counts the closed substrate rings around each tail mirror of the VCO on both kits |
-| `make extracted` | runs the sign-off's RC extraction of the VCO alone on both kits |
+| `make extracted` | runs the sign-off's RC extraction of the VCO alone on both kits and copies the netlist to build/extracted |
+| `python3 datasheet/mc_worst.py build/signoff/vco_KIT/spec/values.csv` | prints the quadrature row's Monte Carlo samples per corner: largest magnitude, mean and mean plus and minus 3 sigma |
 | `python3 sizing/extracted.py --kit KIT` | measures each phase node's capacitance on the schematic and on the extracted VCO and writes doc/extracted_KIT.rst |
 | `make tables` | builds the gm/ID tables, the cell tables at the cells' own finger widths and source-to-body voltages, and the pass-device tables |
 | `make netlists` | netlists each kit's VCO schematic with xschem |
-| `make benches` | netlists each kit's proof and carrier benches with xschem |
+| `make benches` | netlists each kit's proof, carrier, startup, tuning, quadrature and lock benches with xschem |
 | `make signoff` | runs `signoff run` on signoff/primitives_KIT.toml and signoff/vco_KIT.toml of both kits, the VCO's benches in their short form (`SHORT=0` for the full form) |
 | `make own-tests` | runs the project's own tests without the sign-off |
 | `make schematics` | renders the schematics of both kits to SVG under doc/ |
@@ -63,7 +64,8 @@ Both kits are taken from `$PDK_ROOT`. The kit facts that the code uses live in o
 | gmid/ | gm/ID sweeps, tables and lookup |
 | sizing/ | the Maneatis sizing, the sensed proof run, the characterisation and the extracted phase-node comparison |
 | layout/ | the primitives, the primitive sweep and its bench decks, the VCO generator and the ring check |
-| design/ | schematics, symbols, the proof and carrier benches and sizes per kit, and the settling and search scripts that the benches share |
+| design/ | schematics, symbols, benches and sizes per kit, and the measure scripts that the benches share |
+| datasheet/ | the Monte Carlo worst-case script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | the primitives and VCO layout notes, the gm/ID note, sizing and characterisation reports, the design review, schematic renders and study decks |
 | tests/ | own inputs in cases/, faults/ and the project's tests |
