@@ -63,11 +63,9 @@ Rules shared by every bench:
 Extracted results
 -----------------
 
-The figures below come from ``signoff sim signoff/vco_KIT.toml BENCH
--D short=1`` on the RC-extracted VCO of this landing's layout, before the
-bias ranges moved (SKY130 IBIAS_max 1.204 uA, SG13G2 IBIAS_min 0.622 uA).
-The sign-off of CI repeats them with the new ranges, and its figures are in
-the closing note of the landing.
+The figures below come from the sign-off of CI on a clean clone of the
+landing's commit (``signoff run signoff/vco_KIT.toml -D short=1``, RC
+extraction, short form), with the bias ranges of this landing.
 
 .. list-table:: Worst figure of each row, short form
    :header-rows: 1
@@ -79,14 +77,14 @@ the closing note of the landing.
    * - startup
      - at most 500 ns
      - 1.94 ns (ss 25 C)
-     - 17.5 ns (ss 45 C)
+     - 16.5 ns (tt 45 C)
    * - tune_low
      - at most 401 MHz
      - 345.5 MHz (ff 25 C)
-     - 405.5 MHz (ff 45 C)
+     - 395.9 MHz (ff 45 C)
    * - tune_high
      - at least 406 MHz
-     - 353.3 MHz (ss 25 C)
+     - 414.9 MHz (ss 25 C)
      - 436.9 MHz (ss 25 C)
    * - tune_steps
      - at most 0
@@ -94,20 +92,32 @@ the closing note of the landing.
      - 0
    * - centre
      - 383.3 to 423.7 MHz
-     - 352.8 MHz
-     - 432.3 MHz
+     - 352.8 MHz, missed
+     - 432.3 MHz, missed
    * - power
      - at most 60 / 40 uW
-     - 62.7 uW
+     - 62.7 uW, missed
      - 33.5 uW
    * - swing
      - at least 300 mV
-     - 0 (ss, search ends at IBIAS_max)
-     - 0 (ff 45 C, search held at IBIAS_min)
+     - 324.4 mV (ff 45 C)
+     - 335.4 mV (ff 45 C)
    * - quadrature
      - -5 to 5 degrees
-     - 0.94 (tt 25 C)
-     - 0.98 (tt 25 C)
+     - 0.89 (tt 25 C)
+     - 0.85 (tt 25 C)
+   * - quadrature_mc
+     - -10 to 10 degrees
+     - -19.2 to +22.0 (tt 25 C), missed
+     - -8.7 to +9.4 (tt 45 C)
+   * - lock
+     - at most 100 ppm
+     - 1e6 (dead ring), missed
+     - 1e6 (dead ring), missed
+   * - area
+     - at most 6400 um2
+     - 3308.4
+     - 4447.1
 
 On the extracted SKY130 VCO the ring already oscillates during the ramp,
 because the layout is not exactly symmetric, so t_osc_ns measures the last
@@ -115,9 +125,11 @@ growth after the ramp and not the growth from the kick. The schematic
 starts from the kick: 8.9 ns (SKY130) and 15.9 ns (SG13G2) at tt 25 C, and
 at most 10.2 and 18.6 ns over the corners.
 
-The tune rows led to new bias ranges through the sizing's --ibias-min and
---ibias-max: 1.6 uA at the top on SKY130, extrapolated to about 422 MHz at
-ss 25 C, and 0.600 uA at the bottom on SG13G2, about 396 MHz at ff 45 C.
+Extracted tuning runs with the earlier ranges read 353.3 MHz at IBIAS_max
+at ss 25 C on SKY130 and 405.5 MHz at IBIAS_min at ff 45 C on SG13G2. The
+ranges moved through the sizing's --ibias-min and --ibias-max to 1.6 uA at
+the top on SKY130 and 0.600 uA at the bottom on SG13G2. The sizing refuses
+0.58 uA on SG13G2 (298 mVpp predicted at ff 45 C).
 
 Quadrature under mismatch
 -------------------------
@@ -128,7 +140,8 @@ rising zero crossings. Under mismatch IP - IN and QP - QN carry offsets of
 asin(offset / amplitude). Over 40 schematic samples at tt 25 C the figure
 reads mean plus and minus 3 sigma of about 13 degrees on both kits, while the
 offset-free edges_err_deg has sigma 0.87 (SG13G2) and 1.47 degrees
-(SKY130). datasheet/mc_worst.py reads the samples' run logs and prints the
+(SKY130). On the extracted netlists of CI the figure's sigma is 6.86
+degrees on SKY130 and 2.98 degrees on SG13G2 at tt 25 C. datasheet/mc_worst.py reads the samples' run logs and prints the
 largest magnitude, the mean and mean plus and minus 3 sigma per corner.
 
 Injection
@@ -200,7 +213,7 @@ CPU time
 --------
 
 Measured with ``/usr/bin/time`` around ``signoff sim`` on the extracted VCO,
-short form, all runs of a bench:
+short form, all runs of a bench, with the earlier bias ranges:
 
 .. list-table::
    :header-rows: 1
