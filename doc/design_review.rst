@@ -449,8 +449,9 @@ come from those runs and from sizing/extracted.py.
        solver's time on SKY130, 0.02 % apart in frequency on SG13G2). The
        VCO's rings and filler draw single cuts 5 um apart, which leaves
        2763 resistors. Both kits now cost about 3.6 CPU-minutes per
-       simulated microsecond, and the whole VCO sign-off is still well over
-       the plan's 35 CPU-minutes per kit.
+       simulated microsecond. The whole VCO sign-off took 210 and 220
+       CPU-minutes (SG13G2, SKY130) in CI, and CI as a whole 70.7 minutes on
+       8 cores, over the 60 minutes and the plan's 35 CPU-minutes per kit.
      - CPU time of the VCO sign-off printed in CI.
    * - 31
      - high

@@ -63,9 +63,10 @@ Rules shared by every bench:
 Extracted results
 -----------------
 
-The figures below come from the sign-off of CI on a clean clone of the
-landing's commit (``signoff run signoff/vco_KIT.toml -D short=1``, RC
-extraction, short form), with the bias ranges of this landing.
+The figures below come from the sign-off of CI on a clean clone of commit
+cf66677 (``signoff run signoff/vco_KIT.toml -D short=1``, RC extraction,
+short form), with the bias ranges of this landing. The next commit changed
+only the uncrossed-link fault and the pending list.
 
 .. list-table:: Worst figure of each row, short form
    :header-rows: 1
@@ -233,3 +234,7 @@ short form, all runs of a bench, with the earlier bias ranges:
 
 Both kits now cost about 3.6 CPU-minutes per simulated microsecond. The 80
 Monte Carlo samples of the quadrature row take about 50 CPU-seconds each.
+In the CI run of cf66677 the whole VCO sign-off took 12597 CPU-seconds on
+SG13G2 and 13203 on SKY130, and the whole of CI took 70.7 minutes and 460
+CPU-minutes on 8 cores, over the 60 minutes and the plan's 100
+CPU-minutes.
