@@ -4,12 +4,12 @@ VCO benches
 Every bench is an xschem testbench per kit (design/KIT/tb_NAME.sch) that
 instantiates the VCO symbol and runs unchanged on the schematic and on the
 RC-extracted netlist. The sources are the same in every bench: VDD ramps in
-10 ns, IBIAS hangs from VDD, INJENB follows VDD (injection off) except in
-the lock bench, two mixer-switch gates load every output with their source
-and drain at the replica's level, and the four injection source networks
-(100 kohm in parallel with 20 fF) sit on INJP, INJN, INJDP and INJDN. After
-the ramp a 1 ns current pulse into IP kicks the differential mode. Probes
-use top-level pins only.
+10 ns, IBIAS is an ideal constant current from VDD, INJENB follows VDD
+(injection off) except in the lock bench, two mixer-switch gates load every
+output with their source and drain at the replica's level, and the four
+injection source networks (100 kohm in parallel with 20 fF) sit on INJP,
+INJN, INJDP and INJDN. After the ramp a 1 ns current pulse into IP kicks the
+differential mode. Probes use top-level pins only.
 
 The measures live in design/common as ngspice scripts that the benches
 source, each with its own test suite under tests/.
@@ -120,17 +120,35 @@ only the uncrossed-link fault and the pending list.
      - 3308.4
      - 4447.1
 
+The startup figures hold for the benches' ideal IBIAS source, which biases
+the tails before VDD rises. A bias current that rises with the supply must
+first charge the tail-mirror gates, and start-up is then much slower, so no
+wake-up budget can be planned from these figures.
+
 On the extracted SKY130 VCO the ring already oscillates during the ramp,
 because the layout is not exactly symmetric, so t_osc_ns measures the last
 growth after the ramp and not the growth from the kick. The schematic
 starts from the kick: 8.9 ns (SKY130) and 15.9 ns (SG13G2) at tt 25 C, and
 at most 10.2 and 18.6 ns over the corners.
 
+Every row is held at exactly the kit's VDD (1.8 V on SKY130, 1.2 V on
+SG13G2), and no supply tolerance is run. On SKY130 at ss 25 C and IBIAS_max
+the tail output works in triode and the frequency follows VDD, so the ring
+has next to no supply margin there. With VDD at 1.71 V it fails to reach
+406 MHz.
+
 Extracted tuning runs with the earlier ranges read 353.3 MHz at IBIAS_max
 at ss 25 C on SKY130 and 405.5 MHz at IBIAS_min at ff 45 C on SG13G2. The
 ranges moved through the sizing's --ibias-min and --ibias-max to 1.6 uA at
 the top on SKY130 and 0.600 uA at the bottom on SG13G2. The sizing refuses
 0.58 uA on SG13G2 (298 mVpp predicted at ff 45 C).
+
+The bias range and the swing row are met at the six corners without
+mismatch, which the specification names only for the quadrature row. On
+SKY130 the range keeps no margin for mismatch. Under mismatch some samples
+fail to reach 406 MHz at IBIAS_max at ss 25 C, stay above 401 MHz at
+IBIAS_min at ff 25 C, and swing less than 300 mVpp at ff 45 C. The bias
+range and the swing row have not been run under mismatch on SG13G2.
 
 Quadrature under mismatch
 -------------------------
